@@ -1,0 +1,1 @@
+"""Measurements, trim search and simulation helpers of the warden-strip channel."""
