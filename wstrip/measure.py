@@ -161,3 +161,25 @@ def enc(frequency, density, peak_per_electron):
     if not peak_per_electron > 0:
         raise MeasurementError("peak per electron must be positive")
     return rms_noise(frequency, density) / peak_per_electron
+
+
+def read_columns(path, count=2):
+    """Columns of a text waveform (ngspice wrdata or comma separated), which must all parse."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            fields = text.replace(",", " ").split()
+            if fields[0].lower() in ("time", "frequency", "t"):
+                continue
+            if len(fields) < count:
+                raise MeasurementError(f"{path}:{number}: {len(fields)} columns, {count} needed")
+            try:
+                rows.append([float(x) for x in fields[:count]])
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number") from None
+    if not rows:
+        raise MeasurementError(f"{path}: no data")
+    return [np.asarray(column) for column in zip(*rows)]
