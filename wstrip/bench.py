@@ -100,7 +100,7 @@ class Channel:
             out.append("cshot shot_ac 0 1u")
         for index, cycle in enumerate(charge):
             amplitude = mips(cycle.charge_mips) / CHARGE_PULSE
-            out.append(f"icharge{index} 0 in pulse(0 {{qscale*{amplitude:.6g}}} {cycle.t0:.12g} "
+            out.append(f"icharge{index} 0 in ac 1 pulse(0 {{qscale*{amplitude:.6g}}} {cycle.t0:.12g} "
                        f"{EDGE:g} {EDGE:g} {CHARGE_PULSE - EDGE:g} 1)")
         out.append(".param qscale=1")
 

@@ -183,3 +183,9 @@ def read_columns(path, count=2):
     if not rows:
         raise MeasurementError(f"{path}: no data")
     return [np.asarray(column) for column in zip(*rows)]
+
+
+def sample(time, value, at):
+    """Value of the waveform at a time inside the record."""
+    time, value = _waveform(time, value)
+    return _interpolate(time, value, at)

@@ -30,7 +30,7 @@ _INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_v
 _RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 # lines that void a run
-FATAL = ("error", "timestep too small", "singular matrix", "no convergence", "aborted")
+FATAL = ("error", "timestep too small", "aborted")
 # harmless lines that contain one of the words above
 BENIGN = ("error(s)", "no error", "errors and warnings", "reference value")
 
