@@ -23,7 +23,7 @@ def run():
     _, height = measure.peak(time, shout, EVENT, base=base)
     per_electron = height / measure.MIP_ELECTRONS
 
-    sim.ng.command("noise v(xdut.shout) icharge0 dec 20 100 100meg")
+    sim.analysis("noise v(xdut.shout) icharge0 dec 20 100 100meg")
     # noise leaves the integrated plot current; the spectrum is the plot before it
     spectrum = f"noise{int(sim.ng.plot().removeprefix('noise')) - 1}"
     frequency = sim.ng.vector(f"{spectrum}.frequency")

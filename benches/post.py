@@ -9,14 +9,32 @@ from wstrip import measure
 
 def waveforms(name, count):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    check_operating_point(folder / "run.log")
     columns = measure.read_columns(folder / name, 2 * count)
     # wrdata writes a time column before every vector
     return columns[0], columns[1::2]
 
 
+def check_operating_point(log):
+    """Every operating point of the deck, found as a start-up transient, must finish."""
+    if not log.exists():
+        raise measure.MeasurementError(f"no simulator log {log}")
+    text = log.read_text(errors="replace")
+    started = text.count("Transient op started")
+    finished = text.count("Transient op finished successfully")
+    if finished < started:
+        raise measure.MeasurementError("an operating point was not found")
+
+
 def overshoot(args):
     time, waves = waveforms(args.file, args.count)
-    worst = max(measure.overshoot(time, wave, args.start, *args.settle) for wave in waves)
+    # one start and settling window for every wave, or one each
+    starts = args.start * len(waves) if len(args.start) == 1 else args.start
+    windows = args.settle * len(waves) if len(args.settle) == 1 else args.settle
+    if len(starts) != len(waves) or len(windows) != len(waves):
+        raise measure.MeasurementError("give one start and window, or one for each wave")
+    worst = max(measure.overshoot(time, wave, start, *window, trend=args.trend)
+                for wave, start, window in zip(waves, starts, windows))
     print(f"overshoot = {worst:.6g}")
 
 
@@ -35,8 +53,10 @@ def main():
     step = commands.add_parser("overshoot")
     step.add_argument("file")
     step.add_argument("--count", type=int, default=1)
-    step.add_argument("--start", type=float, required=True)
-    step.add_argument("--settle", type=float, nargs=2, required=True)
+    step.add_argument("--start", type=float, action="append", required=True)
+    step.add_argument("--settle", type=float, nargs=2, action="append", required=True)
+    step.add_argument("--trend", action="store_true",
+                      help="settled value is a line fitted over the window (a decaying step)")
     step.set_defaults(run=overshoot)
     slot = commands.add_parser("settle")
     slot.add_argument("file")

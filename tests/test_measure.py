@@ -90,6 +90,42 @@ def test_overshoot_of_clean_step_is_zero():
     assert measure.overshoot(time, value, 0.1e-6, 0.8e-6, 1e-6) == pytest.approx(0, abs=1e-6)
 
 
+def decaying_step(sign):
+    """A 10 mV step at 1 us that rings with 4 % overshoot and then decays with 5 us."""
+    time = np.linspace(0, 3e-6, 3001)
+    after = np.clip(time - 1e-6, 0, None)
+    ring = 1 - np.exp(-after / 40e-9) * np.cos(after * np.pi / 100e-9) * (after > 0)
+    value = 0.6 + sign * 0.01 * ring * np.exp(-after / 5e-6) * (time >= 1e-6)
+    return time, value
+
+
+def test_overshoot_on_decaying_trend():
+    for sign in (1, -1):
+        time, value = decaying_step(sign)
+        percent = measure.overshoot(time, value, 1e-6, 1.5e-6, 2e-6, trend=True)
+        # the ring's first peak lies 10.8 % beyond the decaying envelope; the straight line
+        # under a convex decay sits low, so the figure reads high by about 1 %, never low
+        assert 10.7 <= percent <= 12.0, sign
+        # a flat settled value misreads the decay as overshoot
+        flat = measure.overshoot(time, value, 1e-6, 1.5e-6, 2e-6)
+        assert flat > percent + 3, sign
+
+
+def test_overshoot_window_must_hold_points():
+    time, value = decaying_step(1)
+    with pytest.raises(MeasurementError):
+        measure.overshoot(time, value, 1e-6, 2.0001e-6, 2.0002e-6, trend=True)
+
+
+def test_charge_of_known_pulse():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.where((time >= 40e-9) & (time < 50e-9), 1e-6, 0.0)
+    assert measure.charge(time, current, 30e-9, 90e-9) == pytest.approx(10e-15, rel=0.02)
+    assert measure.charge(time, -current, 30e-9, 90e-9) == pytest.approx(-10e-15, rel=0.02)
+    with pytest.raises(MeasurementError):
+        measure.charge(time, current, 30e-9, 120e-9)
+
+
 def test_settling_error():
     time = np.linspace(0, 100e-9, 1001)
     value = 0.6 + 0.47 * np.exp(-time / 3e-9)

@@ -95,9 +95,10 @@ class Channel:
         out.append(f"cdetector in 0 {DETECTOR_CAPACITANCE:.6g}")
         out.append(f"ileakage 0 in dc {LEAKAGE:.6g}")
         if self.noise_resistor:
-            # leakage shot noise: 4kT/R equals 2qI, with no DC across the resistor
-            out.append(f"rshot in shot_ac {self.noise_resistor:.6g}")
-            out.append("cshot shot_ac 0 1u")
+            # leakage shot noise: 4kT/R equals 2qI; the resistor's far end follows IN, so it
+            # carries no signal or DC and loads nothing, and only its noise current enters IN
+            out.append(f"rshot in shot_far {self.noise_resistor:.6g}")
+            out.append("eshot shot_far 0 in 0 1")
         for index, cycle in enumerate(charge):
             amplitude = mips(cycle.charge_mips) / CHARGE_PULSE
             out.append(f"icharge{index} 0 in ac 1 pulse(0 {{qscale*{amplitude:.6g}}} {cycle.t0:.12g} "

@@ -100,21 +100,43 @@ def line_fit(charges, outputs, full_scale_charge):
     return float(gain), float(offset), float(np.max(np.abs(residual)) / full_scale * 100)
 
 
-def overshoot(time, value, start, settle_start, settle_stop):
+def overshoot(time, value, start, settle_start, settle_stop, trend=False):
     """Overshoot in % of a step that begins at start and has settled by the window.
 
     The step may rise or fall; the overshoot counts beyond the settled value in the
-    step's own direction.
+    step's own direction. With trend, the settled value is the straight line fitted
+    over the window and taken back to each time, for a step that decays slowly
+    afterwards (a CSA output under its reset). A line under an exponential decay sits
+    slightly inside it before the window, so the figure errs high, not low.
     """
     time, value = _waveform(time, value)
     initial = _interpolate(time, value, start)
-    final = baseline(time, value, settle_start, settle_stop)
-    step = final - initial
+    inside = (time >= settle_start) & (time <= settle_stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("settling window holds fewer than two points")
+    if trend:
+        slope, offset = np.polyfit(time[inside], value[inside], 1)
+    else:
+        slope, offset = 0.0, baseline(time, value, settle_start, settle_stop)
+    window = (time >= start) & (time <= settle_stop)
+    settled = offset + slope * time[window]
+    step = (offset + slope * start) - initial
     if step == 0:
         raise MeasurementError("no step")
-    window = (time >= start) & (time <= settle_stop)
-    beyond = np.max((value[window] - final) * math.copysign(1, step))
+    beyond = np.max((value[window] - settled) * math.copysign(1, step))
     return float(max(beyond, 0.0) / abs(step) * 100)
+
+
+def charge(time, current, start, stop):
+    """Charge in coulombs of a current integrated from start to stop (trapezoids)."""
+    time, current = _waveform(time, current)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError("integration window lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.concatenate(([_interpolate(time, current, start)], current[inside],
+                        [_interpolate(time, current, stop)]))
+    return float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2)
 
 
 def settling_error(time, value, read_time, final_time):

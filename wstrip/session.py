@@ -13,6 +13,16 @@ TEST_PULSE_TIME = 2e-6
 TEST_PULSE_WIDTH = 10e-6
 TRIM_STOP = TEST_PULSE_TIME + 5.5e-6
 TRIM_CHARGE_CODE = 10
+# Operating point: Newton, gmin and source stepping from the last solution, and when these
+# fail, 10 ms of transient in 5 us steps from the last iterate. The CSA's sink-gate filter
+# and reset hold nodes through idle diodes near 25 Gohm, so from a cold start the stepping
+# methods fail; ngspice's own fallback of 10 us leaves a point that drifts for microseconds,
+# while 10 ms lands within 0.15 mV of the held output (mismatch samples of the baseline, tt).
+# In some mismatch samples that transient fails at its first time point, and so does one from
+# rest, each in other samples: an analysis whose operating point fails is run again with the
+# next way, and fails only when every way has failed.
+OPERATING_POINTS = ("optran 1 1 1 5u 10m 0", "optran 0 0 0 5u 10m 0", "optran 0 0 0 2u 10m 0")
+OPERATING_POINT = OPERATING_POINTS[0]
 
 
 def corner():
@@ -47,9 +57,29 @@ class Session:
         ]
         deck += self.channel.lines() + list(extra) + [".end"]
         self.ng.load(deck)
+        self.ng.command(OPERATING_POINT)
+
+    def analysis(self, text):
+        """Runs an analysis; its operating point must be found (see OPERATING_POINTS)."""
+        failures = []
+        for way in OPERATING_POINTS:
+            self.ng.command(way)
+            try:
+                lines = self.ng.command(text)
+            except SimulationError as failure:
+                if "operating point" not in str(failure).lower():
+                    raise
+                failures.append(f"{way}: {failure}")
+                continue
+            if any("transient op started" in line.lower() for line in lines) and not any(
+                    "transient op finished successfully" in line.lower() for line in lines):
+                failures.append(f"{way}: the transient operating point did not finish")
+                continue
+            return lines
+        raise SimulationError(f"{text}: no operating point; " + " | ".join(failures))
 
     def tran(self, step, stop, maximum=None):
-        self.ng.command(f"tran {step:g} {stop:g}" + (f" 0 {maximum:g}" if maximum else ""))
+        self.analysis(f"tran {step:g} {stop:g}" + (f" 0 {maximum:g}" if maximum else ""))
         time = self.ng.vector("time")
         if time[-1] < stop * (1 - 1e-9):
             raise SimulationError(f"transient stopped at {time[-1]:g} s of {stop:g} s")
@@ -59,10 +89,10 @@ class Session:
         for line in bench.code_commands(code, self.corner["vdd"]):
             self.ng.command(line)
 
-    def peaking_time(self, code):
+    def peaking_time(self, code, stop=TRIM_STOP):
         """Peaking time of the shaper output after a rising test pulse, at this code."""
         self.set_code(code)
-        time = self.tran(5e-9, TRIM_STOP, 20e-9)
+        time = self.tran(5e-9, stop, 20e-9)
         shout = self.ng.vector("v(xdut.shout)")
         base = measure.baseline(time, shout, TEST_PULSE_TIME - 0.5e-6, TEST_PULSE_TIME)
         return measure.peak(time, shout, TEST_PULSE_TIME, base=base)[0]

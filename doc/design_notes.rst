@@ -1,0 +1,125 @@
+Design notes
+============
+
+Each design failure met while the first cut was built, with its cause and its fix. The
+figures are from the schematic at the typical corner unless a corner is named.
+
+CSA
+---
+
+Operating point not found
+   ngspice's Newton, gmin and source stepping all fail on the whole channel from a cold
+   start, and its own fallback (10 us of transient) leaves a point from which SHOUT drifts by
+   200 mV in the first microseconds. The trim then saw no pulse. The cause is the sink-gate
+   filter and the reset gate, which hold their nodes through idle diodes near 25 Gohm, and
+   the start-up path, without which source stepping converges. Every analysis now takes its
+   operating point as Newton from the last solution, else 10 ms of transient in 5 us steps.
+   That transient fails at its first time point in some mismatch samples, so the command
+   benches try two more ways (from rest, in 5 us and 2 us steps) before they give up.
+
+VINR above IN
+   The reference finger at 10 um set VINR 22 mV above IN. The pole-zero copies then saw
+   another source voltage than Mf whenever OUT rose above IN, and the held gain of the two
+   signs differed by 10.5 % (linearity 4.2 %). A 5.6 um finger sets VINR within 0.3 mV of IN.
+
+Step overshoot read against a flat line
+   The CSA output decays through the reset with about 5 us, so a flat settled value read the
+   decay as overshoot, and the first figures also carried the drift of the operating point
+   above. The overshoot is now read against a line fitted after the step (wstrip.measure).
+
+Shaper
+------
+
+Floating bias
+   The PMOS bias of the gm cells had no DC path in one revision. Every bias now comes from a
+   diode of the code current.
+
+Triode compression
+   The triode degeneration compressed the gain at large inputs because its overdrive was
+   fixed. Its gate is now held a fixed offset (Ib Rb plus a weak-inversion Vgs) above the
+   source midpoint, so the overdrive follows the common mode and the code current.
+
+Gain moved with the code
+   A degeneration resistor of fixed value made gm_i/gm_f, and so the gain, move with the
+   code. Both cells now scale their degeneration with the same code current (R4).
+
+gm saturation and load triode
+   gm_i saturated at the top of the swing, and its mirror load entered triode at 1.08 V.
+   gm_i has wider loads and its own tail, and the mirrors are longer.
+
+Amplifier overshoot
+   The CR stage's two-stage amplifier overshot by 39 % with the CSA's Cz on its input. A
+   62 kohm zero resistor and 1.5 pF of Miller capacitance bring it to 3.7 % (sh_step).
+
+Noise
+   The shaper's own noise is 257 uV rms at its output with the present gm cells, against
+   80 uV in the plan, so ENC is over the specification's limit. The pairs must run at higher
+   gm/ID with larger capacitors. Open, pending as enc.
+
+Temperature drift of tau
+   tau moves by about 2.2 times between -40 C and 85 C, because the gm of a weak-inversion
+   pair follows I/(n UT) while the code current is fixed. The trim cannot reach 1.5 us at
+   some corners. The fix planned for the corner work is a code current proportional to
+   absolute temperature. Open.
+
+Shaper step bench blind to ringing
+   A current step into the virtual-ground node ramps the output for microseconds, so the
+   amplifier's ringing never rises above the final value. sh_step steps the reference of the
+   CR stage by 1 mV instead and reads IPZ, and steps the current into SHOUT for the RC stage.
+
+Shaping-time code
+-----------------
+
+Code span short of 1 us
+   With 17 fixed units and 16 at code 16, code 31 reached 1.11 us. The fixed part is now 5
+   units of 0.196 uA (output devices 1.57 times the reference's width), so code 16 keeps its
+   current and code 31 reaches 0.994 us. Code 0 now peaks at 8.5 us, so the trim-range bench
+   holds TP high for 30 us and follows that pulse to its end.
+
+Hold, output buffer and injector
+--------------------------------
+
+Enable kick
+   The gate charge of the buffer's input pairs moves the isolated held node when EN rises
+   (34 mV with 27 um2 of gate). The pairs are drawn small on purpose, which leaves 2 mV over
+   the range, about 0.45 % of a full-scale signal. Open. It is inside the settling bench's
+   figure and the gain window.
+
+Output node pulled at power-up
+   A pull-up on the output stage's gate with EN low moved the held node by 40 mV at power-up.
+   That node is now left floating while EN is low.
+
+Input range at the rails
+   One pair alone could not cover VREF plus and minus 0.25 V at 1.08 V. An NMOS pair covers
+   the top of the range and a PMOS pair the bottom.
+
+Offset from mirror levels
+   The mirrors of the two pairs sat at other drain levels than the output stage's gate, which
+   gave a gain error near 0.3 % and an offset. Stacked diodes now put those drains at the
+   level of the gate, which holds the systematic offset under 1.5 mV over the range.
+
+Compensation ringing
+   0.29 pF with 1 kohm rang into 1 pF. 0.73 pF with 2.1 kohm at 320 uA settles with 2.4 %
+   overshoot (buf_step).
+
+Read switch
+   At L = 0.13 um the read switch's threshold was too high for 500 ohm at 1.08 V and -40 C. At
+   L = 0.3 um it is 330 ohm there in mid range.
+
+Injector feedthrough
+   The TP edge coupled into IN through the gates of the steering pair. Half-size dummies
+   driven in opposition cancel that charge.
+
+Figures echoed by meas
+   Each meas line in a deck prints a "name = value" line, which the sign-off reads as a
+   figure. The decks now write their waveforms, and benches/post.py measures them.
+
+Planned gain term against the MIM corner
+----------------------------------------
+
+With the cancellation the held gain is 40 Q/C2 times gm_i/gm_f, so Cf drops out and C2
+alone carries the MIM corner of about 10 %. C2 will be split into a MIM part and a
+strong-inversion sg13_lv gate capacitor at the virtual-ground node, whose swing is small.
+The gate capacitor moves only with the oxide thickness (about 4 %), so the sum moves less
+than the MIM corner. The same split on C_i keeps tau_d equal to tau_i. This is not built
+yet; the row gain stays pending at the corners until it is.
