@@ -41,10 +41,10 @@ xmp2 a2 d1 VDD VDD sg13_lv_pmos w=10u l=2u
 
 * output stage and miller compensation
 * the mirror makes the first stage non-inverting, so a common-source second stage keeps the loop inverting
-xmo OUT x VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4  $ 21 uA class A, sources freely for negative charge
-xmso OUT nbf VSS VSS sg13_lv_nmos w=0.75u l=2u m=8  $ 20 uA sink, 0.2 V minimum output
+xmo OUT x VDD VDD sg13_lv_pmos w=96u l=0.5u ng=12  $ 60 uA class A, sources freely for negative charge
+xmso OUT nbf VSS VSS sg13_lv_nmos w=0.75u l=2u m=24  $ 60 uA sink: slews 8 pF of cz 0.27 V in under 0.1 us, so the pz current keeps its shape for either sign
 xrz x z VSS rppd w=1u l=15u
-xcc z OUT cap_cmim w=51.6u l=51.6u  $ 4 pF, sized for the step overshoot with the shaper input as the cz load
+xcc z OUT cap_cmim w=36.5u l=36.5u  $ 2 pF: the 3 times gm of the output stage moves the cz pole up, so half the former 4 pF holds the step overshoot
 
 * feedback and reset
 xcf IN OUT cap_cmim w=11.5u l=11.5u
@@ -136,11 +136,17 @@ xcz40 IPZ OUT cap_cmim w=11.5u l=11.5u
 * ipz reference
 * a narrow input finger regulated through its own cascode, so VINR equals IN's level and the
 * copies on IPZ see the reset device's own drain and source voltages for either sign of signal
-xmr rf VINR VDD VDD sg13_lv_pmos w=5.6u l=0.5u  $ 10u reads 22 mV above IN (tt), 5u 4 mV below
+xmr rf vrep VDD VDD sg13_lv_pmos w=5.6u l=0.5u  $ 10u reads 22 mV above IN (tt), 5u 4 mV below
 xmsf rf nbf VSS VSS sg13_lv_nmos w=0.75u l=2u m=2
-xmrc VINR vnc rf VSS sg13_lv_nmos w=5u l=0.5u
-xmpv VINR pb VDD VDD sg13_lv_pmos w=1.25u l=2u
-xcvr VINR VSS cap_cmim w=26u l=26u
+xmrc vrep vnc rf VSS sg13_lv_nmos w=5u l=0.5u
+xmpv vrep pb VDD VDD sg13_lv_pmos w=1.25u l=2u
+xcvr vrep VSS cap_cmim w=26u l=26u
+
+* vinr filter
+* the replica's noise reaches the shaper input 1:1 (at ff_cold 97 % of the output noise), so
+* VINR is a 5 kHz low-pass of it, 3 Mohm and 10 pF; it feeds a gate only, so it carries no dc
+xrvr vrep VINR VSS rhigh w=0.5u l=1103u
+xcvrf VINR VSS cap_cmim w=81.6u l=81.6u
 
 * reset gate
 * xmrf is 250 copies of xmf at 250 times its current, so OUT settles at the level of node s
@@ -159,9 +165,11 @@ xcpb pb VDD cap_cmim w=26u l=26u
 xmbpc vpc IBCSA VSS VSS sg13_lv_nmos w=0.375u l=2u
 xmpcb vpc vpc VDD VDD sg13_lv_pmos w=1u l=5u
 xcpc vpc VDD cap_cmim w=18u l=18u
-xmpnc vnc pb VDD VDD sg13_lv_pmos w=1.25u l=2u
-xmncb vnc vnc VSS VSS sg13_lv_nmos w=0.2u l=6u  $ fold nodes near 0.3 V
-xcnc vnc VSS cap_cmim w=26u l=26u
+xmpnc vncd pb VDD VDD sg13_lv_pmos w=1.25u l=2u
+xmncb vncd vncd VSS VSS sg13_lv_nmos w=0.2u l=6u  $ fold nodes near 0.3 V
+* cascode gate low-pass, 10 kHz: the noise of its bias chain moved the fold nodes
+xrnc vncd vnc VSS rhigh w=0.5u l=1103u
+xcnc vnc VSS cap_cmim w=57.7u l=57.7u
 
 * sink gate filter
 * the sinks mirror the reference 32 times, so its noise is filtered by a pair of idle diodes onto 3.7 pF

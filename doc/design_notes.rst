@@ -18,9 +18,35 @@ Operating point not found
    benches try two more ways (from rest, in 5 us and 2 us steps) before they give up.
 
 VINR above IN
-   The reference finger at 10 um set VINR 22 mV above IN. The pole-zero copies then saw
-   another source voltage than Mf whenever OUT rose above IN, and the held gain of the two
-   signs differed by 10.5 % (linearity 4.2 %). A 5.6 um finger sets VINR within 0.3 mV of IN.
+   The reference finger at 10 um set VINR 22 mV above IN, so the pole-zero copies saw another
+   source voltage than Mf. A 5.6 um finger sets VINR within 0.3 mV of IN. This did not move
+   the mismatch of the two signs: transfer at tt gave a slope mismatch of 10.2 % and a
+   nonlinearity of 4.02 % after the fix as before it (see Linearity below).
+
+Linearity: the two signs of charge
+   transfer at tt read a held gain 10.2 % higher for positive than for negative charge
+   (nonlinearity 4.02 % against 3 %). Three attempts, each from transfer at tt on the
+   schematic:
+
+   1. The VINR finger above: no change.
+   2. Four times the class-A sink of the CR stage's amplifier (shaper_ota), on the guess that
+      it slewed: the ratio of the two signs at 13 MIPs moved from 1.11 to about 1.10. Not kept.
+   3. The cause, found with a 0 V probe between CSA and shaper and an ideal 100 ns current
+      pulse in place of the CSA (a diagnostic copy, not the product): the shaper alone held
+      both signs within 0.1 %, and the copies matched Mf within 1 %, but the CSA's output
+      stage sank only 20 uA into the 8 pF of Cz. For positive charge the output slewed for
+      0.5 us, overshot and came back, so the current into the shaper carried 50 % more
+      charge at 0.5 us than at its end; the shaper weighs charge by its arrival time and
+      read that pulse 10 % high. The output stage now runs at 60 uA each way (three times
+      the width and sink), and Cc is 2 pF in place of 4 pF because the pole of the Cz load
+      moved up with the output stage's gm. transfer at tt: nonlinearity 1.56 %, gain
+      15.27 mV/MIP; csa_step overshoot 0.89 %; function_tt 15.07 mV/MIP (signoff sim
+      transfer csa_step function --corner tt, schematic).
+
+   Still open: above its rest level the CSA's open-loop gain reads about 1000 (IN moves
+   0.22 mV for +219 mV of output), so about 3 % of a -13 MIP charge stays on the input node
+   until the reset removes it. The 86 dB loop gain that the gain row needs at every corner
+   (design review R2) belongs to the corner work.
 
 Step overshoot read against a flat line
    The CSA output decays through the reset with about 5 us, so a flat settled value read the
