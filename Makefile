@@ -1,11 +1,14 @@
 PYTHON ?= python3
 CONFIG := signoff/warden-strip.toml
 
-.PHONY: all gmid function test signoff clean
+.PHONY: all deps gmid function test signoff clean
 
 all: gmid
 
-gmid:
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+gmid: deps
 	$(PYTHON) gmid/gmid.py --corner tt --temp 27
 	$(PYTHON) gmid/gmid.py --corner ss --temp 85
 	$(PYTHON) gmid/gmid.py --corner ff --temp -40

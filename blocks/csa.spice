@@ -136,17 +136,14 @@ xcz40 IPZ OUT cap_cmim w=11.5u l=11.5u
 * ipz reference
 * a narrow input finger regulated through its own cascode, so VINR equals IN's level and the
 * copies on IPZ see the reset device's own drain and source voltages for either sign of signal
-xmr rf vrep VDD VDD sg13_lv_pmos w=5.6u l=0.5u  $ 10u reads 22 mV above IN (tt), 5u 4 mV below
+xmr rf VINR VDD VDD sg13_lv_pmos w=5.6u l=0.5u  $ 10u reads 22 mV above IN (tt), 5u 4 mV below
 xmsf rf nbf VSS VSS sg13_lv_nmos w=0.75u l=2u m=2
-xmrc vrep vnc rf VSS sg13_lv_nmos w=5u l=0.5u
-xmpv vrep pb VDD VDD sg13_lv_pmos w=1.25u l=2u
-xcvr vrep VSS cap_cmim w=26u l=26u
-
-* vinr filter
-* the replica's noise reaches the shaper input 1:1 (at ff_cold 97 % of the output noise), so
-* VINR is a 5 kHz low-pass of it, 3 Mohm and 10 pF; it feeds a gate only, so it carries no dc
-xrvr vrep VINR VSS rhigh w=0.5u l=1103u
-xcvrf VINR VSS cap_cmim w=81.6u l=81.6u
+xmrc VINR vncd rf VSS sg13_lv_nmos w=5u l=0.5u  $ on the unfiltered gate: with the slow one, VINR latched high at power-up (ss_cold)
+xmpv VINR pb VDD VDD sg13_lv_pmos w=1.25u l=2u
+* the replica's noise reaches the shaper input one to one (97 % of the output noise at
+* ff_cold with 1 pF here), so VINR carries 10 pF; a 3 Mohm rhigh low-pass in front of it
+* left the whole channel without a true operating point at ss_cold
+xcvr VINR VSS cap_cmim w=81.6u l=81.6u
 
 * reset gate
 * xmrf is 250 copies of xmf at 250 times its current, so OUT settles at the level of node s

@@ -46,7 +46,7 @@ Linearity: the two signs of charge
    Still open: above its rest level the CSA's open-loop gain reads about 1000 (IN moves
    0.22 mV for +219 mV of output), so about 3 % of a -13 MIP charge stays on the input node
    until the reset removes it. The 86 dB loop gain that the gain row needs at every corner
-   (design review R2) belongs to the corner work.
+   (Design review of the first plan, R2) belongs to the corner work.
 
 Step overshoot read against a flat line
    The CSA output decays through the reset with about 5 us, so a flat settled value read the
@@ -78,9 +78,29 @@ Amplifier overshoot
    62 kohm zero resistor and 1.5 pF of Miller capacitance bring it to 3.7 % (sh_step).
 
 Noise
-   The shaper's own noise is 257 uV rms at its output with the present gm cells, against
-   80 uV in the plan, so ENC is over the specification's limit. The pairs must run at higher
-   gm/ID with larger capacitors. Open, pending as enc.
+   The enc bench gave 578 e at tt and 1825 e at ff_cold against the specification's 400 e
+   (signoff run, schematic). The per-device contributions of .noise (integrated, sqrnoise)
+   at tt put 55 % of the output noise power in the CSA, of which the input device was only
+   8 % and the bias chain of the VINR replica and of the cascode gate 34 %, and 22 % and
+   12 % in gm_d and gm_i. At ff_cold the VINR replica alone gave 97 %, because VINR reaches
+   the shaper input one to one.
+
+   Attempt 1: VINR as a 5 kHz low-pass of the replica (3 Mohm of rhigh, 10 pF) and the
+   cascode gate as a 10 kHz low-pass of its diode (3 Mohm, 5 pF). enc at tt: 474 e (signoff
+   sim, schematic). At ss_cold the VINR filter left the channel on a false operating point
+   (the sink gate at 0.31 V in place of 0.40 V, VINR at 1.07 V), from which the trim read
+   4.9 us at code 8 and the transient operating point then failed at other codes.
+
+   Attempt 2, kept: the cascode gate filter as above, and the replica output itself carries
+   10 pF in place of 1 pF. The operating point at ss_cold is then the one of the first cut
+   (VINR 17 mV above IN). From .noise in a diagnostic run the output noise power falls by
+   24 % at tt and by 85 % at ff_cold. The enc figures are in the README.
+
+   Still open: gm_d and gm_i now give about half of the output noise. Their mirror loads and
+   tails run at gm/ID near 14 against an effective gm_d of 9.3 uS, so the cells' noise is
+   about eight times that of an ideal transconductor, and at 1.08 V the loads have no
+   headroom for a lower gm/ID. Raising the pole-zero ratio N raises the signal current
+   against gm_d's noise, with C2 scaled to keep the swing; this is the next attempt.
 
 Temperature drift of tau
    tau moves by about 2.2 times between -40 C and 85 C, because the gm of a weak-inversion

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding below keeps its number from that review. The figures in the last column come from the schematic at the typical corner, in the signoff run named in the README's results table, unless stated otherwise.
+The plan of the channel was reviewed before design work, and the review table below is the result. Each finding keeps its number (R1 to R9) from the Design review of the first plan. The figures in the last column are from the schematic at the typical corner in the signoff run named in the README's results table, unless another run is named.
 
 .. list-table::
    :header-rows: 1

@@ -20,7 +20,10 @@ TRIM_CHARGE_CODE = 10
 # while 10 ms lands within 0.15 mV of the held output (mismatch samples of the baseline, tt).
 # In some mismatch samples that transient fails at its first time point, and so does one from
 # rest, each in other samples: an analysis whose operating point fails is run again with the
-# next way, and fails only when every way has failed.
+# next way, and fails only when every way has failed. A failed way leaves ngspice's state
+# behind, from which every later way failed at its first time point (a Cz slip at tt, code 18
+# after 17), so the circuit is reset, its parameters kept and the code set again, before the
+# next way.
 OPERATING_POINTS = ("optran 1 1 1 5u 10m 0", "optran 0 0 0 5u 10m 0", "optran 0 0 0 2u 10m 0")
 OPERATING_POINT = OPERATING_POINTS[0]
 
@@ -43,6 +46,7 @@ class Session:
     def __init__(self, channel, corner_settings=None):
         self.corner = corner_settings or corner()
         self.channel = channel
+        self.code = None
         self.ng = Ngspice()
         for line in spiceinit_lines():
             self.ng.command(line, check=False)
@@ -70,13 +74,20 @@ class Session:
                 if "operating point" not in str(failure).lower():
                     raise
                 failures.append(f"{way}: {failure}")
+                self._restart()
                 continue
             if any("transient op started" in line.lower() for line in lines) and not any(
                     "transient op finished successfully" in line.lower() for line in lines):
                 failures.append(f"{way}: the transient operating point did not finish")
+                self._restart()
                 continue
             return lines
         raise SimulationError(f"{text}: no operating point; " + " | ".join(failures))
+
+    def _restart(self):
+        self.ng.command("reset", check=False)
+        if self.code is not None:
+            self.set_code(self.code)
 
     def tran(self, step, stop, maximum=None):
         self.analysis(f"tran {step:g} {stop:g}" + (f" 0 {maximum:g}" if maximum else ""))
@@ -86,6 +97,7 @@ class Session:
         return time
 
     def set_code(self, code):
+        self.code = code
         for line in bench.code_commands(code, self.corner["vdd"]):
             self.ng.command(line)
 
