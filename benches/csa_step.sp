@@ -35,8 +35,8 @@ xsh ipz vinr vref itc ifix shout vdd 0 shaper
 
 .options method=gear reltol=1e-4
 .control
-* operating point by newton, else 10 ms of transient from the last iterate (see OPERATING_POINT in wstrip/session.py)
-optran 1 1 1 5u 10m 0
+* operating point by 10 ms of transient in 2 us steps (Newton, and transient in 5 us steps, failed at ss_hot or ss_cold)
+optran 0 0 0 2u 10m 0
 save v(out)
 tran 1n 7u 0 2n
 * the overshoot is measured from this file by benches/post.py

@@ -52,8 +52,8 @@ rsi stepi shout 10meg
 
 .options method=gear reltol=1e-4
 .control
-* operating point by newton, else 10 ms of transient from the last iterate (see OPERATING_POINT in wstrip/session.py)
-optran 1 1 1 5u 10m 0
+* operating point by 10 ms of transient in 5 us steps (Newton failed at tt)
+optran 0 0 0 5u 10m 0
 op
 let v0 = v(vinr)
 alterparam vinr0 = $&v0

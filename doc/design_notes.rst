@@ -17,6 +17,21 @@ Operating point not found
    That transient fails at its first time point in some mismatch samples, so the command
    benches try two more ways (from rest, in 5 us and 2 us steps) before they give up.
 
+Operating point after a failed way
+   With Cz at 30 units (the planted slip) the trim at tt failed at code 18 right after code
+   17: Newton from the last solution failed, and every transient way after it failed at its
+   first time point, from the state the failed way had left. The session now resets the
+   circuit (parameters kept, code set again) before it tries the next way, and the search
+   then runs through.
+
+VINR latched high at power-up
+   With the cascode gate filtered (see Noise, under Shaper), the replica's cascode came on
+   only tens of microseconds after the supply ramp. Meanwhile its PMOS source charged VINR to the top,
+   the replica finger turned off, and its sink fell into triode, which holds that state: at
+   ss_cold the function bench read -0.08 mV/MIP. The replica's cascode now takes the
+   unfiltered gate. VINR still rises to 1.0 V for about 20 us after the ramp at ss_cold
+   before it settles, so the replica needs a start-up clamp. Open.
+
 VINR above IN
    The reference finger at 10 um set VINR 22 mV above IN, so the pole-zero copies saw another
    source voltage than Mf. A 5.6 um finger sets VINR within 0.3 mV of IN. This did not move
