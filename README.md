@@ -19,9 +19,29 @@ Every device is sg13_lv MOS, rppd, rhigh or cap_cmim from the IHP SG13G2 kit, an
 
 ## Results
 
-Figures of the schematic, with junction areas and estimated wire loads, from `signoff run signoff/warden-strip.toml` of RESULTS_RUN. The corners are the configuration's (tt, ss_hot, ss_cold, ff_hot, ff_cold). No block is drawn yet and no model is built, so no figure is extracted or from the model. Rows that miss, or are not met at every corner, are listed with their best figure in signoff/pending.
+Figures of the schematic, with junction areas and estimated wire loads, from `signoff run signoff/warden-strip.toml` on commit 5d30997 (2026-12-22, 10.5 minutes on 8 cores, 72 CPU-minutes). The corners are the configuration's (tt, ss_hot, ss_cold, ff_hot, ff_cold). No block is drawn yet and no model is built, so no figure is extracted or from the model. Rows that miss, or are not met at every corner, are listed with their best figure in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| function at typical (read gain, mV/MIP) | 13.5 to 16.5 | 15.06 | | met |
+| function at every corner (mV/MIP) | 13.5 to 16.5 | 15.06 | 17.65 at ff_cold | missed at ff_cold, pending |
+| held gain after trim (mV/MIP) | 13.5 to 16.5 | 15.26 | 18.73 at ff_cold | missed at ff_cold and ss_cold, pending |
+| ENC at 5 pF and 1 nA (e- rms) | 400 or less | 501.6 | 730.4 at ff_cold | missed at every corner, pending |
+| peaking time after trim (us) | 1.455 to 1.545 | 1.501 (code 15) | 1.540 at ss_cold | met |
+| nonlinearity over +/-13 MIPs (% of full scale) | 3 or less | 1.59 | 7.15 at ss_hot | missed at ss_hot and ff_cold, pending |
+| settling 30 ns into the slot (mV) | 0.4 or less | 0.055 | 0.73 at ss_hot | missed at ss_hot, pending |
+| baseline sigma, 30 mismatch samples (mV) | 10 or less | 10.40 | tt only | missed, pending |
+| power at typical (uW) | 500 or less | 224.9 | tt only | met |
+| shortest peaking time of the code (us) | 1.0 or less | 0.949 | tt only | met |
+| longest peaking time of the code (us) | 2.2 or more | 8.17 | tt only | met |
+| CSA step overshoot (%) | 5 or less | 0.84 | 1.26 at ff_cold | met |
+| shaper step overshoot (%) | 5 or less | 3.40 | 4.15 at ss_cold | met |
+| buffer step overshoot (%) | 5 or less | 2.41 | 9.63 at ff_cold | missed at ff_cold and ff_hot, pending |
+| start-up after a 10 us supply ramp (us) | 1000 or less | 116 | 286 at ff_cold | met |
+| model against the transistors (%) | 3 or less | | | no model yet, pending |
+| test-pulse charge sigma/mean, 30 samples (stretch) | 0.02 or less | 0.0118 | tt only | met |
+
+The planted fault (Cz of 30 in place of 40 units) fails function at typical, as it must. At typical the trim picks code 15. transfer at tt reads a slope mismatch of 4.4 % between the two signs of charge.
 
 ## Blocks
 
