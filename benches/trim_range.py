@@ -1,5 +1,5 @@
 """Peaking time at the ends of the shaping-time code, through the CSA with the detector model."""
-from wstrip import bench, session
+from wstrip import session
 
 # the slowest code peaks late, so TP stays high long enough to follow it past its peak
 PULSE_WIDTH = 30e-6
@@ -7,9 +7,7 @@ PULSE_WIDTH = 30e-6
 
 def run():
     settings = session.corner()
-    channel = bench.Channel(vdd=settings["vdd"], tpen=True, tpc=session.TRIM_CHARGE_CODE,
-                            test_pulses=[(session.TEST_PULSE_TIME, PULSE_WIDTH)])
-    sim = session.Session(channel, settings)
+    sim = session.Session(session.trim_channel(settings["vdd"], PULSE_WIDTH), settings)
     sim.load()
     session.figure("tpeak_short", sim.peaking_time(31) * 1e6)
     stop = session.TEST_PULSE_TIME + PULSE_WIDTH - 0.5e-6

@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Each design failure met while the first cut was built, with its cause and its fix. The
-figures are from the schematic at the typical corner unless a corner is named.
+Each design failure met while the first cut was built, with its cause and its fix. Unless
+another run is named, a figure is from the schematic at tt, in a run of the bench named
+beside it (signoff sim signoff/warden-strip.toml BENCH --corner tt) on the netlist of that
+time, which later changes may have moved. The figures of the present netlist are in the
+README's results.
 
 CSA
 ---

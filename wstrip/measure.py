@@ -136,7 +136,7 @@ def charge(time, current, start, stop):
     t = np.concatenate(([start], time[inside], [stop]))
     i = np.concatenate(([_interpolate(time, current, start)], current[inside],
                         [_interpolate(time, current, stop)]))
-    return float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2)
+    return float(np.trapezoid(i, t))
 
 
 def settling_error(time, value, read_time, final_time):

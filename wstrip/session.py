@@ -25,7 +25,6 @@ TRIM_CHARGE_CODE = 10
 # after 17), so the circuit is reset, its parameters kept and the code set again, before the
 # next way.
 OPERATING_POINTS = ("optran 1 1 1 5u 10m 0", "optran 0 0 0 5u 10m 0", "optran 0 0 0 2u 10m 0")
-OPERATING_POINT = OPERATING_POINTS[0]
 
 
 def corner():
@@ -61,7 +60,6 @@ class Session:
         ]
         deck += self.channel.lines() + list(extra) + [".end"]
         self.ng.load(deck)
-        self.ng.command(OPERATING_POINT)
 
     def analysis(self, text):
         """Runs an analysis; its operating point must be found (see OPERATING_POINTS)."""
@@ -114,10 +112,10 @@ class Session:
         return trim.search(self.peaking_time, TRIM_TARGET)
 
 
-def trim_channel(vdd):
+def trim_channel(vdd, width=TEST_PULSE_WIDTH):
     """Channel set up for the trim: injector on, one test pulse."""
     return bench.Channel(vdd=vdd, tpen=True, tpc=TRIM_CHARGE_CODE,
-                         test_pulses=[(TEST_PULSE_TIME, TEST_PULSE_WIDTH)])
+                         test_pulses=[(TEST_PULSE_TIME, width)])
 
 
 def trimmed_code():
