@@ -92,6 +92,46 @@ xmz37 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
 xmz38 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
 xmz39 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
 xmz40 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz41 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz42 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz43 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz44 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz45 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz46 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz47 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz48 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz49 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz50 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz51 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz52 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz53 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz54 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz55 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz56 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz57 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz58 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz59 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz60 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz61 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz62 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz63 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz64 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz65 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz66 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz67 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz68 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz69 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz70 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz71 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz72 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz73 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz74 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz75 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz76 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz77 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz78 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz79 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz80 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
 xcz1 IPZ OUT cap_cmim w=11.5u l=11.5u
 xcz2 IPZ OUT cap_cmim w=11.5u l=11.5u
 xcz3 IPZ OUT cap_cmim w=11.5u l=11.5u
@@ -132,6 +172,46 @@ xcz37 IPZ OUT cap_cmim w=11.5u l=11.5u
 xcz38 IPZ OUT cap_cmim w=11.5u l=11.5u
 xcz39 IPZ OUT cap_cmim w=11.5u l=11.5u
 xcz40 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz41 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz42 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz43 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz44 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz45 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz46 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz47 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz48 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz49 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz50 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz51 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz52 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz53 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz54 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz55 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz56 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz57 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz58 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz59 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz60 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz61 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz62 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz63 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz64 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz65 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz66 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz67 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz68 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz69 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz70 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz71 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz72 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz73 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz74 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz75 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz76 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz77 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz78 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz79 IPZ OUT cap_cmim w=11.5u l=11.5u
+xcz80 IPZ OUT cap_cmim w=11.5u l=11.5u
 
 * ipz reference
 * a narrow input finger regulated through its own cascode, so VINR equals IN's level and the

@@ -4,22 +4,37 @@ xbias ITC IFIX NB NF VDD VSS shaper_bias
 
 * cr stage
 xota IPZ VINR V1 IFIX NF VDD VSS shaper_ota
-* c2, 14 units of 1 pF
-xc2a V1 IPZ cap_cmim w=25.82u l=25.82u
-xc2b V1 IPZ cap_cmim w=25.82u l=25.82u
-xc2c V1 IPZ cap_cmim w=25.82u l=25.82u
-xc2d V1 IPZ cap_cmim w=25.82u l=25.82u
-xc2e V1 IPZ cap_cmim w=25.82u l=25.82u
-xc2f V1 IPZ cap_cmim w=25.82u l=25.82u
-xc2g V1 IPZ cap_cmim w=25.82u l=25.82u
-xc2h V1 IPZ cap_cmim w=25.82u l=25.82u
-xc2i V1 IPZ cap_cmim w=25.82u l=25.82u
-xc2j V1 IPZ cap_cmim w=25.82u l=25.82u
-xc2k V1 IPZ cap_cmim w=25.82u l=25.82u
-xc2l V1 IPZ cap_cmim w=25.82u l=25.82u
-xc2m V1 IPZ cap_cmim w=25.82u l=25.82u
-xc2n V1 IPZ cap_cmim w=25.82u l=25.82u
-xgmd V1 VREF IPZ NB ITC VDD VSS shaper_gmd
+* c2, 28 units of 1 pF
+xc2_1 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_2 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_3 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_4 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_5 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_6 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_7 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_8 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_9 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_10 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_11 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_12 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_13 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_14 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_15 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_16 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_17 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_18 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_19 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_20 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_21 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_22 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_23 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_24 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_25 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_26 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_27 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_28 V1 IPZ cap_cmim w=25.82u l=25.82u
+xgmd1 V1 VREF IPZ NB ITC VDD VSS shaper_gmd
+xgmd2 V1 VREF IPZ NB ITC VDD VSS shaper_gmd
 
 * rc stage
 xgmi V1 VREF SHOUT NB ITC VDD VSS shaper_gmi
