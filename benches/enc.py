@@ -1,10 +1,25 @@
-"""ENC of the CSA and shaper after trim: .noise at the shaper output over the peak per electron."""
+"""ENC of the CSA and shaper after trim: .noise at the shaper output over the peak per electron.
+
+Beside the total, the ENC share of each group of devices is printed from the integrated noise
+of every device (ngspice's noise contributions), so that the budget can be read per group.
+"""
+import math
+
 import numpy as np
 
-from wstrip import bench, measure, session
+from wstrip import bench, measure, noise, session
+from wstrip.ngspice import SimulationError
 
 BOLTZMANN = 1.380649e-23
 EVENT = 2e-6
+
+
+def shares(sim, plot):
+    """Squared output noise of each budget group from the integrated plot."""
+    names = {name for name in sim.ng.names(plot) if name.startswith(noise.PREFIX)}
+    contributions = {name: float(sim.ng.vector(f"{plot}.{name}")[0]) for name in names}
+    total = float(sim.ng.vector(f"{plot}.onoise_total")[0])
+    return noise.budget(contributions, total), total
 
 
 def run():
@@ -23,15 +38,24 @@ def run():
     _, height = measure.peak(time, shout, EVENT, base=base)
     per_electron = height / measure.MIP_ELECTRONS
 
-    sim.analysis("noise v(xdut.shout) icharge0 dec 20 100 100meg")
-    # noise leaves the integrated plot current; the spectrum is the plot before it
-    spectrum = f"noise{int(sim.ng.plot().removeprefix('noise')) - 1}"
+    # squared densities, and one contribution a device in the integrated plot
+    sim.ng.command("set sqrnoise")
+    sim.analysis("noise v(xdut.shout) icharge0 dec 20 100 100meg 1")
+    integrated = sim.ng.plot()
+    spectrum = f"noise{int(integrated.removeprefix('noise')) - 1}"
     frequency = sim.ng.vector(f"{spectrum}.frequency")
-    density = np.abs(sim.ng.vector(f"{spectrum}.onoise_spectrum"))
+    density = np.sqrt(np.abs(sim.ng.vector(f"{spectrum}.onoise_spectrum")))
+    rms = measure.rms_noise(frequency, density)
+    power, total = shares(sim, integrated)
+    if abs(math.sqrt(total) / rms - 1) > noise.AGREEMENT:
+        raise SimulationError(f"ngspice integrates {math.sqrt(total):g} V rms, the spectrum {rms:g} V rms")
+
     session.figure("code", code)
     session.figure("peak_uv_per_electron", per_electron * 1e6)
-    session.figure("noise_uv", measure.rms_noise(frequency, density) * 1e6)
+    session.figure("noise_uv", rms * 1e6)
     session.figure("enc", measure.enc(frequency, density, per_electron))
+    for name in noise.GROUPS:
+        session.figure(f"enc_{name}", math.sqrt(power[name]) / per_electron)
 
 
 if __name__ == "__main__":

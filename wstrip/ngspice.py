@@ -75,6 +75,8 @@ class Ngspice:
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
         self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         self.exited = False
 
     def _on_print(self, text, ident, user):
@@ -118,6 +120,18 @@ class Ngspice:
 
     def plot(self):
         return self.lib.ngSpice_CurPlot().decode()
+
+    def names(self, plot):
+        """Names of every vector of a plot, exactly as ngspice keeps them."""
+        array = self.lib.ngSpice_AllVecs(plot.encode())
+        found = []
+        index = 0
+        while array and array[index]:
+            found.append(array[index].decode())
+            index += 1
+        if not found:
+            raise SimulationError(f"plot {plot} holds no vectors")
+        return found
 
 
 def _fatal(line):
