@@ -43,11 +43,15 @@ xmp2 x dn1 VDD VDD sg13_lv_pmos w=12u l=1u ng=2
 * pmos pair covers the bottom of the range, gm/ID 12 at 23 uA
 xmp3 dp3 out_int tailp VDD sg13_lv_pmos w=10u l=0.3u ng=2
 xmp4 x VIN tailp VDD sg13_lv_pmos w=10u l=0.3u ng=2
-* stacked diodes put dp3 at the level of x, which holds the systematic offset under 1.5 mV over the range
-xmn3c dp3 dp3 sn3 VSS sg13_lv_nmos w=64u l=0.3u ng=8
-xmn3 sn3 sn3 VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4
-xmn4c x dp3 sn4 VSS sg13_lv_nmos w=64u l=0.3u ng=8
-xmn4 sn4 sn3 VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4
+* wide-swing cascode mirror: with stacked diodes (2 Vgs) the cascode under x left saturation at
+* ss_cold, where x sits at 0.46 V, and the buffer lost 11 mV at VREF - 0.2 V (buf_range)
+xmn3c dp3 vck sn3 VSS sg13_lv_nmos w=64u l=0.6u ng=8
+xmn3 sn3 dp3 VSS VSS sg13_lv_nmos w=5u l=1u  $ strong enough inversion that dp3 clears sn3 by a cascode's vdsat
+xmn4c x vck sn4 VSS sg13_lv_nmos w=64u l=0.6u ng=8
+xmn4 sn4 dp3 VSS VSS sg13_lv_nmos w=5u l=1u
+* cascode gate at 32 times xmn3c's current density, about 0.2 V above sn3
+xmpk vck pb VDD VDD sg13_lv_pmos w=5u l=0.5u
+xmnk vck vck VSS VSS sg13_lv_nmos w=0.9u l=0.6u
 
 * output stage
 * x is left floating with EN low: a pull-up here moved the held node by 40 mV at power-up
