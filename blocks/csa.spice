@@ -1,7 +1,7 @@
 .subckt csa IN OUT IPZ VINR IBCSA VDD VSS
 
 * input device, 20 fingers of 10 um between dummies
-* 200 um2 of gate, 145 uA, gm 2.9 mS at gm/ID 20.6 (tt)
+* 200 um2 of gate, about 145 uA, gm 2.9 mS at gm/ID 20 (tt)
 * fingers stay at 10 um because the kit model does not scale a single finger wider than that
 xmid1 fold VDD VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
 xmi1 fold IN VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
@@ -26,112 +26,129 @@ xmi19 fold IN VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
 xmi20 fold IN VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
 xmid2 fold VDD VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
 
-* folding sink and branch into the mirror
-* the input current is set as the difference of the two sinks, 160 uA less 10 uA
-xms1 fold nbf VSS VSS sg13_lv_nmos w=0.75u l=2u m=64  $ gm/ID 9, keeps its noise under half the input's
-xmnc1 d1 vnc fold VSS sg13_lv_nmos w=5u l=0.5u
+* bias reference and filtered sink gate
+* every sink is a unit of 1 um by 2 um over 40 kohm of rppd (5 uA), or a fraction of one
+* degeneration divides the gate's noise by about 3 at the sinks; the 3 Mohm and 20 pF low-pass
+* keeps the reference's noise out, and xmfs shorts it while the loop is saturated at power-up
+* the filter is mim because a mos gate of that size leaks about 100 nA through the resistor
+xmb0 IBCSA IBCSA sb0 VSS sg13_lv_nmos w=1u l=2u
+xrb0 sb0 VSS VSS rppd w=0.5u l=78u
+xrf IBCSA nbf VSS rhigh w=0.5u l=1014u
+xcf1 nbf VSS cap_cmim w=115u l=115u
+
+* folding sink and branch into the mirror, 150 uA less 10 uA
+xms1 fold nbf s1 VSS sg13_lv_nmos w=1u l=2u m=30
+xrs1 s1 VSS VSS rppd w=0.5u l=78u m=30
+xmnc1 d1 vnc fold VSS sg13_lv_nmos w=10u l=1u
 xmpc1 d1 vpc a1 VDD sg13_lv_pmos w=10u l=0.5u
-xmp1 a1 d1 VDD VDD sg13_lv_pmos w=10u l=2u
+xmp1 a1 d1 VDD VDD sg13_lv_pmos w=40u l=1u ng=4
 
 * output branch of the first stage
-xms2 fold2 nbf VSS VSS sg13_lv_nmos w=0.75u l=2u m=4
-xmnc2 x vnc fold2 VSS sg13_lv_nmos w=5u l=0.5u
+xms2 fold2 nbf s2 VSS sg13_lv_nmos w=1u l=2u m=2
+xrs2 s2 VSS VSS rppd w=0.5u l=78u m=2
+xmnc2 x vnc fold2 VSS sg13_lv_nmos w=10u l=1u
 xmpc2 x vpc a2 VDD sg13_lv_pmos w=10u l=0.5u
-xmp2 a2 d1 VDD VDD sg13_lv_pmos w=10u l=2u
+xmp2 a2 d1 VDD VDD sg13_lv_pmos w=40u l=1u ng=4
 
-* output stage and miller compensation
-* the mirror makes the first stage non-inverting, so a common-source second stage keeps the loop inverting
-xmo OUT x VDD VDD sg13_lv_pmos w=96u l=0.5u ng=12  $ 60 uA class A, sources freely for negative charge
-xmso OUT nbf VSS VSS sg13_lv_nmos w=0.75u l=2u m=24  $ 60 uA sink: slews 8 pF of cz 0.27 V in under 0.1 us, so the pz current keeps its shape for either sign
+* class-ab output stage
+* the sink's gate follows x through xcab and rests on the diode xmnb through xrab, so
+* the sink's quiescent current is a mirror of 1.7 uA and both devices move against Cz
+xmo OUT x VDD VDD sg13_lv_pmos w=96u l=0.5u ng=12
+xmon OUT xn VSS VSS sg13_lv_nmos w=12u l=0.5u ng=2
+xcab x xn cap_cmim w=36.5u l=36.5u
+xrab nbo xn VSS rhigh w=0.5u l=676u
+xmnb nbo nbo VSS VSS sg13_lv_nmos w=1u l=0.5u
+xmpnb nbo pb VDD VDD sg13_lv_pmos w=0.85u l=2u
 xrz x z VSS rppd w=1u l=15u
-xcc z OUT cap_cmim w=36.5u l=36.5u  $ 2 pF: the 3 times gm of the output stage moves the cz pole up, so half the former 4 pF holds the step overshoot
+xcc z OUT cap_cmim w=36.5u l=36.5u
 
 * feedback and reset
+* mf in weak inversion at 1 nA, 60 um2 of gate for 0.5 mV of threshold mismatch to its copies
 xcf IN OUT cap_cmim w=11.5u l=11.5u
-xmf IN vg OUT VSS sg13_lv_nmos w=0.15u l=10u  $ 1 nA in weak inversion, tau near 5 us
+xmf IN vg OUT VSS sg13_lv_nmos w=6u l=10u
 
 * pole-zero copies
 * every copy is xmf with its drain on IPZ, and every cz unit is xcf with its top plate on IPZ
-xmz1 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz2 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz3 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz4 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz5 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz6 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz7 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz8 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz9 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz10 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz11 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz12 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz13 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz14 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz15 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz16 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz17 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz18 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz19 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz20 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz21 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz22 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz23 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz24 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz25 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz26 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz27 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz28 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz29 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz30 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz31 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz32 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz33 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz34 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz35 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz36 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz37 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz38 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz39 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz40 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz41 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz42 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz43 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz44 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz45 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz46 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz47 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz48 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz49 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz50 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz51 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz52 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz53 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz54 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz55 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz56 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz57 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz58 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz59 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz60 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz61 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz62 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz63 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz64 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz65 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz66 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz67 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz68 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz69 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz70 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz71 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz72 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz73 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz74 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz75 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz76 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz77 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz78 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz79 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
-xmz80 IPZ vg OUT VSS sg13_lv_nmos w=0.15u l=10u
+xmz1 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz2 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz3 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz4 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz5 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz6 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz7 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz8 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz9 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz10 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz11 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz12 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz13 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz14 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz15 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz16 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz17 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz18 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz19 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz20 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz21 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz22 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz23 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz24 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz25 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz26 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz27 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz28 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz29 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz30 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz31 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz32 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz33 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz34 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz35 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz36 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz37 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz38 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz39 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz40 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz41 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz42 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz43 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz44 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz45 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz46 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz47 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz48 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz49 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz50 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz51 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz52 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz53 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz54 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz55 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz56 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz57 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz58 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz59 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz60 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz61 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz62 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz63 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz64 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz65 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz66 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz67 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz68 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz69 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz70 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz71 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz72 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz73 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz74 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz75 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz76 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz77 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz78 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz79 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+xmz80 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
 xcz1 IPZ OUT cap_cmim w=11.5u l=11.5u
 xcz2 IPZ OUT cap_cmim w=11.5u l=11.5u
 xcz3 IPZ OUT cap_cmim w=11.5u l=11.5u
@@ -214,49 +231,41 @@ xcz79 IPZ OUT cap_cmim w=11.5u l=11.5u
 xcz80 IPZ OUT cap_cmim w=11.5u l=11.5u
 
 * ipz reference
-* a narrow input finger regulated through its own cascode, so VINR equals IN's level and the
-* copies on IPZ see the reset device's own drain and source voltages for either sign of signal
-xmr rf VINR VDD VDD sg13_lv_pmos w=5.6u l=0.5u  $ 10u reads 22 mV above IN (tt), 5u 4 mV below
-xmsf rf nbf VSS VSS sg13_lv_nmos w=0.75u l=2u m=2
-xmrc VINR vncd rf VSS sg13_lv_nmos w=5u l=0.5u  $ on the unfiltered gate: with the slow one, VINR latched high at power-up (ss_cold)
-xmpv VINR pb VDD VDD sg13_lv_pmos w=1.25u l=2u
-* the replica's noise reaches the shaper input one to one (97 % of the output noise at
-* ff_cold with 1 pF here), so VINR carries 10 pF; a 3 Mohm rhigh low-pass in front of it
-* left the whole channel without a true operating point at ss_cold
-xcvr VINR VSS cap_cmim w=81.6u l=81.6u
+* one input finger regulated through its own cascode, so that VR sits at IN's level, then a
+* 30 us low-pass: the copies see the reset device's drain voltage and VINR stays quiet
+xmr rf VR VDD VDD sg13_lv_pmos w=6.03u l=0.5u
+xmsf rf nbf sf VSS sg13_lv_nmos w=0.5u l=2u
+xrsf sf VSS VSS rppd w=0.5u l=156u
+xmrc VR vncd rf VSS sg13_lv_nmos w=0.25u l=1u
+xmpv VR pb VDD VDD sg13_lv_pmos w=0.25u l=2u
+xcvr1 VR VSS cap_cmim w=25.8u l=25.8u
+xrvr VR VINR VSS rhigh w=0.5u l=1014u
+xcvr2 VINR VSS cap_cmim w=81.6u l=81.6u
 
 * reset gate
-* xmrf is 250 copies of xmf at 250 times its current, so OUT settles at the level of node s
-xmrd rep rep VDD VDD sg13_lv_pmos w=6.33u l=0.5u
-xrdv rep s VSS rhigh w=1u l=30u  $ OUT sits about 0.1 V below IN
-xmsr s nbf VSS VSS sg13_lv_nmos w=0.75u l=2u
-xmpr vg pb VDD VDD sg13_lv_pmos w=0.25u l=2u
-xmrf vg vg s VSS sg13_lv_nmos w=0.15u l=10u m=250
-xcvg vg VSS cap_cmim w=36.5u l=36.5u
+* xmrd copies the input finger's density, so node s and OUT sit about 0.1 V below IN
+* xmrf is one short device at 50 nA, cheaper than copies of mf; it sets only OUT's level
+xmrd rep rep VDD VDD sg13_lv_pmos w=6.3u l=0.5u
+xrdv rep s VSS rhigh w=1u l=36u
+xmss s nbf ss VSS sg13_lv_nmos w=0.5u l=2u
+xrss ss VSS VSS rppd w=0.5u l=156u
+xmpr vg pb VDD VDD sg13_lv_pmos w=0.15u l=3u
+xmrf vg vg s VSS sg13_lv_nmos w=30u l=1u
 
-* bias
-xmb0 IBCSA IBCSA VSS VSS sg13_lv_nmos w=1.5u l=2u
-xmbp pb IBCSA VSS VSS sg13_lv_nmos w=0.75u l=2u
+* pmos bias and cascode gates
+xmbp pb nbf sp VSS sg13_lv_nmos w=0.5u l=2u
+xrsp sp VSS VSS rppd w=0.5u l=156u
 xmpb pb pb VDD VDD sg13_lv_pmos w=2.5u l=2u
 xcpb pb VDD cap_cmim w=26u l=26u
-xmbpc vpc IBCSA VSS VSS sg13_lv_nmos w=0.375u l=2u
+xmbpc vpc nbf spc VSS sg13_lv_nmos w=0.25u l=2u
+xrspc spc VSS VSS rppd w=0.5u l=312u
 xmpcb vpc vpc VDD VDD sg13_lv_pmos w=1u l=5u
 xcpc vpc VDD cap_cmim w=18u l=18u
 xmpnc vncd pb VDD VDD sg13_lv_pmos w=1.25u l=2u
-xmncb vncd vncd VSS VSS sg13_lv_nmos w=0.2u l=6u  $ fold nodes near 0.3 V
-* cascode gate low-pass, 10 kHz: the noise of its bias chain moved the fold nodes
+xmncb vncd vncd VSS VSS sg13_lv_nmos w=0.22u l=8u
+* cascode gate low-pass, 10 kHz
 xrnc vncd vnc VSS rhigh w=0.5u l=1103u
 xcnc vnc VSS cap_cmim w=57.7u l=57.7u
-
-* sink gate filter
-* the sinks mirror the reference 32 times, so its noise is filtered by a pair of idle diodes onto 3.7 pF
-* the diodes alone settle in milliseconds, so the filter is shorted by xmfs while the loop is
-* saturated and by xmfu while the sinks are off (fold at the top), and both are off in operation
-xmfl1 IBCSA IBCSA nbf VSS sg13_lv_nmos w=0.15u l=1u
-xmfl2 nbf nbf IBCSA VSS sg13_lv_nmos w=0.15u l=1u
-xmfs IBCSA h nbf VSS sg13_lv_nmos w=0.3u l=0.13u
-xmfu IBCSA fold nbf VSS sg13_lv_nmos w=0.3u l=0.5u
-xcfl nbf VSS cap_cmim w=50u l=50u
 
 * start-up
 * while the first stage is saturated low (IN below its level, OUT at the top) 1 uA is fed into IN
@@ -268,6 +277,7 @@ xminn hb h VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xchb hb VSS cap_cmim w=7u l=7u
 xmhs hs pb VDD VDD sg13_lv_pmos w=1u l=2u
 xmhi IN hb hs VDD sg13_lv_pmos w=0.5u l=0.5u
+xmfs IBCSA h nbf VSS sg13_lv_nmos w=1u l=0.13u
 
 * estimated wire load
 xcw_out OUT VSS cparasitic c=10f
