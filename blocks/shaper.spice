@@ -109,15 +109,25 @@ xmload2 OUT D1 VDD VDD sg13_lv_pmos w={wload} l=5u
 .ends shaper_gm
 
 .subckt shaper_ota INN INP OUT PF NF VDD VSS
-* nmos input because ipz sits at 0.6 to 0.85 V
-xma A INN T VSS sg13_lv_nmos w=10u l=1u
-xmb B INP T VSS sg13_lv_nmos w=10u l=1u
-xmtail T NF VSS VSS sg13_lv_nmos w=4u l=4u
-xmla A A VDD VDD sg13_lv_pmos w=4u l=2u
-xmlb B A VDD VDD sg13_lv_pmos w=4u l=2u
-xmout OUT B VDD VDD sg13_lv_pmos w=16u l=1u
-xmsink OUT NF VSS VSS sg13_lv_nmos w=10u l=4u
-* miller compensation, 62 kohm zero resistor, 3.6 % overshoot at code 16
-xrz B BZ VSS rppd w=0.5u l=120u
+
+* input pair, nmos because ipz sits at 0.55 to 0.9 V
+* 6 uA and 40 um2 a side for 20 nV/rtHz and the 1/f area at the weight of ipz
+xma A INN T VSS sg13_lv_nmos w=20u l=2u ng=2
+xmb B INP T VSS sg13_lv_nmos w=20u l=2u ng=2
+xmtail T NF VSS VSS sg13_lv_nmos w=2u l=4u m=5
+xmla A A VDD VDD sg13_lv_pmos w=24u l=4u
+xmlb B A VDD VDD sg13_lv_pmos w=24u l=4u
+
+* class-ab output, 4 uA quiescent
+* the sink's gate follows b through xcb, and takes its dc level from the diode xmnr through xrg
+xmout OUT B VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
+xmsink OUT G VSS VSS sg13_lv_nmos w=2u l=0.5u m=4
+xcb B G cap_cmim w=25.82u l=25.82u
+xrg G NR VSS rhigh w=0.5u l=520u
+xmpr NR PF VDD VDD sg13_lv_pmos w=2u l=4u
+xmnr NR NR VSS VSS sg13_lv_nmos w=2u l=0.5u
+
+* miller compensation
+xrz B BZ VSS rppd w=0.5u l=200u
 xcc BZ OUT cap_cmim w=31.62u l=31.62u
 .ends shaper_ota
