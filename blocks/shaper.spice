@@ -36,6 +36,9 @@ xc2_28 V1 IPZ cap_cmim w=25.82u l=25.82u
 xgmd1 V1 VREF IPZ NB ITC VDD VSS shaper_gmd
 xgmd2 V1 VREF IPZ NB ITC VDD VSS shaper_gmd
 
+* baseline holder
+xholder SHOUT VREF IPZ IFIX NF VDD VSS shaper_holder
+
 * rc stage
 xgmi V1 VREF SHOUT NB ITC VDD VSS shaper_gmi
 xgmf VREF SHOUT SHOUT NB ITC VDD VSS shaper_gmf
@@ -131,3 +134,28 @@ xmnr NR NR VSS VSS sg13_lv_nmos w=2u l=0.5u
 xrz B BZ VSS rppd w=0.5u l=200u
 xcc BZ OUT cap_cmim w=31.62u l=31.62u
 .ends shaper_ota
+
+.subckt shaper_holder SENSE REF OUT PF NF VDD VSS
+
+* bias, about 40 nA
+xmpb NH PF VDD VDD sg13_lv_pmos w=0.5u l=40u
+xmnb NH NH VSS VSS sg13_lv_nmos w=1.25u l=4u
+
+* miller integrator, a few nA into ch so that the loop time constant is near 0.5 ms
+xm1 D1 SENSE TH VSS sg13_lv_nmos w=4u l=8u
+xm2 X REF TH VSS sg13_lv_nmos w=4u l=8u
+xmt TH NH VSS VSS sg13_lv_nmos w=0.5u l=40u
+xml1 D1 D1 VDD VDD sg13_lv_pmos w=4u l=8u
+xml2 X D1 VDD VDD sg13_lv_pmos w=4u l=8u
+xm3 H X VDD VDD sg13_lv_pmos w=16u l=2u
+xm4 H NH VSS VSS sg13_lv_nmos w=1.25u l=4u
+xch1 H X cap_cmim w=81.6u l=81.6u
+xch2 H X cap_cmim w=81.6u l=81.6u
+
+* return current into ipz
+* degenerated so that its gm moves little between 0.1 and 10 nA of detector leakage
+xmh OUT H S VDD sg13_lv_pmos w=16u l=2u
+xrs VDD S VSS rhigh w=0.5u l=52u
+* fixed sink, so that offsets of either sign are held
+xmk OUT NF VSS VSS sg13_lv_nmos w=1u l=32u
+.ends shaper_holder
