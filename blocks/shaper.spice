@@ -145,9 +145,9 @@ xmnb NH NH VSS VSS sg13_lv_nmos w=1.25u l=4u
 xm1 D1 SENSE TH VSS sg13_lv_nmos w=4u l=8u
 xm2 X REF TH VSS sg13_lv_nmos w=4u l=8u
 xmt TH NH VSS VSS sg13_lv_nmos w=0.5u l=40u
-xml1 D1 D1 VDD VDD sg13_lv_pmos w=4u l=8u
-xml2 X D1 VDD VDD sg13_lv_pmos w=4u l=8u
-xm3 H X VDD VDD sg13_lv_pmos w=16u l=2u
+xml1 D1 D1 VDD VDD sg13_lv_pmos w=1u l=16u
+xml2 X D1 VDD VDD sg13_lv_pmos w=1u l=16u
+xm3 H X VDD VDD sg13_lv_pmos w=2u l=2u
 xm4 H NH VSS VSS sg13_lv_nmos w=1.25u l=4u
 xch1 H X cap_cmim w=81.6u l=81.6u
 xch2 H X cap_cmim w=81.6u l=81.6u
