@@ -1,4 +1,4 @@
-shaper transconductors, dc sweeps at codes 0, 16 and 31
+shaper unit transconductor, dc sweeps in each of its three connections at codes 0, 16 and 31
 
 .param code=16
 
@@ -21,7 +21,8 @@ rtc0 tc0d tc0 100
 xdac tc4 tc3 tc2 tc1 tc0 ibsh itc ifix vdd 0 tcdac
 xbias itc ifix nb nf vdd 0 shaper_bias
 
-* inputs about vref, outputs held at their levels in the shaper
+* one unit each as gm_d (output at the cr stage's input), gm_i (output at the baseline)
+* and gm_f (output on its own input)
 vref vref 0 {vdd/2}
 vdiff diff 0 0
 egmd ind vref diff 0 1
@@ -29,9 +30,9 @@ egmi ini vref diff 0 1
 egmf inf vref diff 0 1
 vipz outd 0 {vdd/2+0.15}
 vshout outi 0 {vdd/2}
-xgmd ind vref outd nb itc vdd 0 shaper_gmd
-xgmi ini vref outi nb itc vdd 0 shaper_gmi
-xgmf vref inf inf nb itc vdd 0 shaper_gmf
+xgmd ind vref outd nb itc vdd 0 shaper_gm
+xgmi ini vref outi nb itc vdd 0 shaper_gm
+xgmf vref inf inf nb itc vdd 0 shaper_gm
 
 * the cells above live in the shaper's netlist, which is read only when a shaper is placed
 xparked 0 0 0 0 0 0 0 0 shaper
@@ -42,50 +43,42 @@ foreach c 0 16 31
   alterparam code=$c
   reset
 
-  dc vdiff -0.13 0.13 2m
+  * gm_d and gm_i see v1, 131 mV at 13 MIPs
+  dc vdiff -0.131 0.131 1m
   let iout = -1*i(vipz)
   let gm = deriv(iout)
   meas dc g0 find gm at=0
-  meas dc ihi find iout at=0.13
-  meas dc ilo find iout at=-0.13
+  meas dc ihi find iout at=0.131
+  meas dc ilo find iout at=-0.131
   meas dc imid find iout at=0
   let gmus = abs(g0)*1e6
-  let chi = 100*(1-(ihi-imid)/(0.13*g0))
-  let clo = 100*(1-(imid-ilo)/(0.13*g0))
-  let comp = max(chi, clo)
-  set tag = "gmd_c$c"
-  echo "{$tag}_gm_us = $&gmus"
-  echo "{$tag}_compression_pct = $&comp"
+  let comp = 100*max(1-(ihi-imid)/(0.131*g0), 1-(imid-ilo)/(0.131*g0))
+  echo "gmd_c{$c}_gm_us = $&gmus"
+  echo "gmd_c{$c}_compression_pct = $&comp"
 
-  dc vdiff -0.13 0.13 2m
   let iout = -1*i(vshout)
   let gm = deriv(iout)
   meas dc g0 find gm at=0
-  meas dc ihi find iout at=0.13
-  meas dc ilo find iout at=-0.13
+  meas dc ihi find iout at=0.131
+  meas dc ilo find iout at=-0.131
   meas dc imid find iout at=0
   let gmus = abs(g0)*1e6
-  let chi = 100*(1-(ihi-imid)/(0.13*g0))
-  let clo = 100*(1-(imid-ilo)/(0.13*g0))
-  let comp = max(chi, clo)
-  set tag = "gmi_c$c"
-  echo "{$tag}_gm_us = $&gmus"
-  echo "{$tag}_compression_pct = $&comp"
+  let comp = 100*max(1-(ihi-imid)/(0.131*g0), 1-(imid-ilo)/(0.131*g0))
+  echo "gmi_c{$c}_gm_us = $&gmus"
+  echo "gmi_c{$c}_compression_pct = $&comp"
 
-  dc vdiff -0.2 0.2 2m
-  let iout = 1*i(egmf)
+  * gm_f sees shout, 215 mV at the top of the gain window
+  dc vdiff -0.215 0.215 1m
+  let iout = i(egmf)
   let gm = deriv(iout)
   meas dc g0 find gm at=0
-  meas dc ihi find iout at=0.2
-  meas dc ilo find iout at=-0.2
+  meas dc ihi find iout at=0.215
+  meas dc ilo find iout at=-0.215
   meas dc imid find iout at=0
   let gmus = abs(g0)*1e6
-  let chi = 100*(1-(ihi-imid)/(0.2*g0))
-  let clo = 100*(1-(imid-ilo)/(0.2*g0))
-  let comp = max(chi, clo)
-  set tag = "gmf_c$c"
-  echo "{$tag}_gm_us = $&gmus"
-  echo "{$tag}_compression_pct = $&comp"
+  let comp = 100*max(1-(ihi-imid)/(0.215*g0), 1-(imid-ilo)/(0.215*g0))
+  echo "gmf_c{$c}_gm_us = $&gmus"
+  echo "gmf_c{$c}_compression_pct = $&comp"
 end
 .endc
 .end

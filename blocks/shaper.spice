@@ -33,32 +33,82 @@ xc2_25 V1 IPZ cap_cmim w=25.82u l=25.82u
 xc2_26 V1 IPZ cap_cmim w=25.82u l=25.82u
 xc2_27 V1 IPZ cap_cmim w=25.82u l=25.82u
 xc2_28 V1 IPZ cap_cmim w=25.82u l=25.82u
-xgmd1 V1 VREF IPZ NB ITC VDD VSS shaper_gmd
-xgmd2 V1 VREF IPZ NB ITC VDD VSS shaper_gmd
+xgmd1 V1 VREF IPZ NB ITC VDD VSS shaper_gm
+xgmd2 V1 VREF IPZ NB ITC VDD VSS shaper_gm
 
-* rc stage
-xgmi V1 VREF SHOUT NB ITC VDD VSS shaper_gmi
-xgmf VREF SHOUT SHOUT NB ITC VDD VSS shaper_gmf
-* c_i, 14 units of 1 pF
-xcia SHOUT VSS cap_cmim w=25.82u l=25.82u
-xcib SHOUT VSS cap_cmim w=25.82u l=25.82u
-xcic SHOUT VSS cap_cmim w=25.82u l=25.82u
-xcid SHOUT VSS cap_cmim w=25.82u l=25.82u
-xcie SHOUT VSS cap_cmim w=25.82u l=25.82u
-xcif SHOUT VSS cap_cmim w=25.82u l=25.82u
-xcig SHOUT VSS cap_cmim w=25.82u l=25.82u
-xcih SHOUT VSS cap_cmim w=25.82u l=25.82u
-xcii SHOUT VSS cap_cmim w=25.82u l=25.82u
-xcij SHOUT VSS cap_cmim w=25.82u l=25.82u
-xcik SHOUT VSS cap_cmim w=25.82u l=25.82u
-xcil SHOUT VSS cap_cmim w=25.82u l=25.82u
-xcim SHOUT VSS cap_cmim w=25.82u l=25.82u
-xcin SHOUT VSS cap_cmim w=25.82u l=25.82u
+* rc stage, gm_i five units and gm_f one
+* each unit's output conductance (4 to 5 % of its gm) adds to gm_f at shout, so gm_i carries
+* a fifth unit to hold the held gain
+xgmi1 V1 VREF SHOUT NB ITC VDD VSS shaper_gm
+xgmi2 V1 VREF SHOUT NB ITC VDD VSS shaper_gm
+xgmi3 V1 VREF SHOUT NB ITC VDD VSS shaper_gm
+xgmi4 V1 VREF SHOUT NB ITC VDD VSS shaper_gm
+xgmi5 V1 VREF SHOUT NB ITC VDD VSS shaper_gm
+xgmf VREF SHOUT SHOUT NB ITC VDD VSS shaper_gm
+
+* c_i, 26 units of 2 pF of mim in series with 0.86 pF of gate, 15.6 pF in all
+* the gate weight of 0.7 moves c_i with the oxide against the mim of c2, and the peak factor
+* takes back part of the gain's mim spread
+* gate leakage pulls cx below vdd, so its resistor stays at 2 Mohm, which adds 0.25 uS to gm_f
+xrx VDD CX VSS rhigh w=0.5u l=735u
+xcim1 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim2 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim3 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim4 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim5 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim6 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim7 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim8 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim9 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim10 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim11 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim12 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim13 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim14 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim15 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim16 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim17 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim18 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim19 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim20 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim21 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim22 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim23 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim24 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim25 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim26 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcig1 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig2 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig3 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig4 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig5 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig6 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig7 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig8 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig9 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig10 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig11 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig12 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig13 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig14 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig15 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig16 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig17 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig18 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig19 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig20 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig21 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig22 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig23 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig24 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig25 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig26 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
 
 * estimated wire load
 xcw_v1 V1 VSS cparasitic c=50f
 xcw_ipz IPZ VSS cparasitic c=30f
 xcw_out SHOUT VSS cparasitic c=50f
+xcw_x CX VSS cparasitic c=60f
 .ends shaper
 
 .subckt shaper_bias ITC IFIX NB NF VDD VSS
@@ -74,22 +124,7 @@ xmpnf NF IFIX VDD VDD sg13_lv_pmos w=4u l=4u
 xmnf NF NF VSS VSS sg13_lv_nmos w=2u l=4u
 .ends shaper_bias
 
-.subckt shaper_gmd INP INN OUT NB PB VDD VSS
-* c2 / gm_d is 1.5 us near code 13
-xcell INP INN OUT NB PB VDD VSS shaper_gm wpair=20u wtail=5.64u wtri=3u ltri=18u wload=16u wib=0.9u rb=120u
-.ends shaper_gmd
-
-.subckt shaper_gmi INP INN OUT NB PB VDD VSS
-* 4.8 times gm_f, wider loads for the drain headroom of the pair
-xcell INP INN OUT NB PB VDD VSS shaper_gm wpair=20u wtail=26.4u wtri=7.02u ltri=9.2u wload=40u wib=0.9u rb=120u
-.ends shaper_gmi
-
-.subckt shaper_gmf INP INN OUT NB PB VDD VSS
-* degenerated for 200 mV, smaller ib to match the code slope of gm_i
-xcell INP INN OUT NB PB VDD VSS shaper_gm wpair=20u wtail=7.6u wtri=2.7u ltri=20u wload=16u wib=0.9u rb=120u
-.ends shaper_gmf
-
-.subckt shaper_gm INP INN OUT NB PB VDD VSS wpair=20u wtail=6u wtri=2u ltri=9u wload=16u wib=1.2u rb=169u
+.subckt shaper_gm INP INN OUT NB PB VDD VSS wpair=20u wtail=7.6u wtri=2.7u ltri=20u wload=16u wib=0.9u rb=120u
 * pair, 40 um2 a device for 0.8 mV offset, weak inversion (gm/ID 20 to 24)
 xm1 D1 INP S1 VSS sg13_lv_nmos w={wpair} l=2u ng=4
 xm2 OUT INN S2 VSS sg13_lv_nmos w={wpair} l=2u ng=4

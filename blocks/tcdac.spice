@@ -11,21 +11,21 @@ xdrv1 TC1 S1 VDD VSS tcdac_buffer
 xdrv0 TC0 S0 VDD VSS tcdac_buffer
 
 * fixed part, 5 units
-* output units are 1.57 times the reference's, 0.196 uA, so code 16 keeps 4.1 uA while the
-* span from code 0 to 31 is 36/5 and reaches 1 us at the top
-xmfix D5 IBSH VSS VSS sg13_lv_nmos w=1.57u l=8u m=5
+* output units are 1.8 times the reference's, 0.225 uA, which puts the trim of the unit
+* transconductor at code 14 at tt and keeps ss_hot, the slowest corner, below code 28
+xmfix D5 IBSH VSS VSS sg13_lv_nmos w=1.8u l=8u m=5
 xsfix ITC VDD D5 VSS sg13_lv_nmos w=2u l=0.5u m=5
 
 * binary part
-xm4 D4 IBSH VSS VSS sg13_lv_nmos w=1.57u l=8u m=16
+xm4 D4 IBSH VSS VSS sg13_lv_nmos w=1.8u l=8u m=16
 xs4 ITC S4 D4 VSS sg13_lv_nmos w=2u l=0.5u m=16
-xm3 D3 IBSH VSS VSS sg13_lv_nmos w=1.57u l=8u m=8
+xm3 D3 IBSH VSS VSS sg13_lv_nmos w=1.8u l=8u m=8
 xs3 ITC S3 D3 VSS sg13_lv_nmos w=2u l=0.5u m=8
-xm2 D2 IBSH VSS VSS sg13_lv_nmos w=1.57u l=8u m=4
+xm2 D2 IBSH VSS VSS sg13_lv_nmos w=1.8u l=8u m=4
 xs2 ITC S2 D2 VSS sg13_lv_nmos w=2u l=0.5u m=4
-xm1 D1 IBSH VSS VSS sg13_lv_nmos w=1.57u l=8u m=2
+xm1 D1 IBSH VSS VSS sg13_lv_nmos w=1.8u l=8u m=2
 xs1 ITC S1 D1 VSS sg13_lv_nmos w=2u l=0.5u m=2
-xm0 D0 IBSH VSS VSS sg13_lv_nmos w=1.57u l=8u m=1
+xm0 D0 IBSH VSS VSS sg13_lv_nmos w=1.8u l=8u m=1
 xs0 ITC S0 D0 VSS sg13_lv_nmos w=2u l=0.5u m=1
 
 * fixed bias, 8 units
