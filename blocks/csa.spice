@@ -33,7 +33,7 @@ xmid2 fold VDD VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
 * the filter is mim because a mos gate of that size leaks about 100 nA through the resistor
 xmb0 IBCSA IBCSA sb0 VSS sg13_lv_nmos w=1u l=2u
 xrb0 sb0 VSS VSS rppd w=0.5u l=78u
-xrf IBCSA nbf VSS rhigh w=0.5u l=1014u
+xrf IBCSA nbf VSS rhigh w=0.5u l=2028u
 xcf1 nbf VSS cap_cmim w=115u l=115u
 
 * folding sink and branch into the mirror, 150 uA less 10 uA
@@ -41,14 +41,16 @@ xms1 fold nbf s1 VSS sg13_lv_nmos w=1u l=2u m=30
 xrs1 s1 VSS VSS rppd w=0.5u l=78u m=30
 xmnc1 d1 vnc fold VSS sg13_lv_nmos w=10u l=1u
 xmpc1 d1 vpc a1 VDD sg13_lv_pmos w=10u l=0.5u
-xmp1 a1 d1 VDD VDD sg13_lv_pmos w=40u l=1u ng=4
+xmp1 a1 d1 sp1 VDD sg13_lv_pmos w=40u l=1u ng=4
+xrp1 VDD sp1 VDD rppd w=1u l=38u
 
 * output branch of the first stage
 xms2 fold2 nbf s2 VSS sg13_lv_nmos w=1u l=2u m=2
 xrs2 s2 VSS VSS rppd w=0.5u l=78u m=2
 xmnc2 x vnc fold2 VSS sg13_lv_nmos w=10u l=1u
 xmpc2 x vpc a2 VDD sg13_lv_pmos w=10u l=0.5u
-xmp2 a2 d1 VDD VDD sg13_lv_pmos w=40u l=1u ng=4
+xmp2 a2 d1 sp2 VDD sg13_lv_pmos w=40u l=1u ng=4
+xrp2 VDD sp2 VDD rppd w=1u l=38u
 
 * class-ab output stage
 * the sink's gate follows x through xcab and rests on the diode xmnb through xrab, so
@@ -239,7 +241,7 @@ xrsf sf VSS VSS rppd w=0.5u l=156u
 xmrc VR vncd rf VSS sg13_lv_nmos w=0.25u l=1u
 xmpv VR pb VDD VDD sg13_lv_pmos w=0.25u l=2u
 xcvr1 VR VSS cap_cmim w=25.8u l=25.8u
-xrvr VR VINR VSS rhigh w=0.5u l=1014u
+xrvr VR VINR VSS rhigh w=0.5u l=2028u
 xcvr2 VINR VSS cap_cmim w=81.6u l=81.6u
 
 * reset gate
@@ -264,8 +266,8 @@ xcpc vpc VDD cap_cmim w=18u l=18u
 xmpnc vncd pb VDD VDD sg13_lv_pmos w=1.25u l=2u
 xmncb vncd vncd VSS VSS sg13_lv_nmos w=0.22u l=8u
 * cascode gate low-pass, 10 kHz
-xrnc vncd vnc VSS rhigh w=0.5u l=1103u
-xcnc vnc VSS cap_cmim w=57.7u l=57.7u
+xrnc vncd vnc VSS rhigh w=0.5u l=2028u
+xcnc vnc VSS cap_cmim w=81.6u l=81.6u
 
 * start-up
 * while the first stage is saturated low (IN below its level, OUT at the top) 1 uA is fed into IN
