@@ -28,11 +28,13 @@ xmid2 fold VDD VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
 
 * bias reference and filtered sink gate
 * every sink is a unit of 1 um by 2 um over 40 kohm of rppd (5 uA), or a fraction of one
-* degeneration divides the gate's noise by about 3 at the sinks; the 3 Mohm and 20 pF low-pass
-* keeps the reference's noise out, and xmfs shorts it while the loop is saturated at power-up
+* degeneration divides the gate's noise by about 3 at the sinks, and the 6 Mohm and 20 pF
+* low-pass keeps the reference's noise out of them
 * the filter is mim because a mos gate of that size leaks about 100 nA through the resistor
 xmb0 IBCSA IBCSA sb0 VSS sg13_lv_nmos w=1u l=2u
 xrb0 sb0 VSS VSS rppd w=0.5u l=78u
+* 1 pF on the reference, so a transient operating point does not stall on its first edge
+xcib IBCSA VSS cap_cmim w=25.8u l=25.8u
 xrf IBCSA nbf VSS rhigh w=0.5u l=2028u
 xcf1 nbf VSS cap_cmim w=115u l=115u
 
@@ -62,7 +64,7 @@ xrab nbo xn VSS rhigh w=0.5u l=676u
 xmnb nbo nbo VSS VSS sg13_lv_nmos w=1u l=0.5u
 xmpnb nbo pb VDD VDD sg13_lv_pmos w=0.85u l=2u
 xrz x z VSS rppd w=1u l=15u
-xcc z OUT cap_cmim w=36.5u l=36.5u
+xcc z OUT cap_cmim w=40.8u l=40.8u
 
 * feedback and reset
 * mf in weak inversion at 1 nA, 60 um2 of gate for 0.5 mV of threshold mismatch to its copies
@@ -279,7 +281,6 @@ xminn hb h VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xchb hb VSS cap_cmim w=7u l=7u
 xmhs hs pb VDD VDD sg13_lv_pmos w=1u l=2u
 xmhi IN hb hs VDD sg13_lv_pmos w=0.5u l=0.5u
-xmfs IBCSA h nbf VSS sg13_lv_nmos w=1u l=0.13u
 
 * estimated wire load
 xcw_out OUT VSS cparasitic c=10f
