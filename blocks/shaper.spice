@@ -152,6 +152,11 @@ xm4 H NH VSS VSS sg13_lv_nmos w=1.25u l=4u
 xch1 H X cap_cmim w=81.6u l=81.6u
 xch2 H X cap_cmim w=81.6u l=81.6u
 
+* h filter: the integrator's own noise reached ipz through xmh in the shaping band (90 e at tt)
+xmcf1 VDD H VDD VDD sg13_lv_pmos w=40u l=10u ng=4
+xmcf2 VDD H VDD VDD sg13_lv_pmos w=40u l=10u ng=4
+xmcf3 VDD H VDD VDD sg13_lv_pmos w=40u l=10u ng=4
+
 * return current into ipz
 * degenerated so that its gm moves little between 0.1 and 10 nA of detector leakage
 xmh OUT H S VDD sg13_lv_pmos w=16u l=2u
