@@ -3,7 +3,7 @@ CONFIG := signoff/warden-strip.toml
 
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all deps gmid function test signoff clean records buf-range
+.PHONY: all deps gmid function test signoff clean records buf-range gm-ratio leakage
 
 all: gmid
 
@@ -37,7 +37,13 @@ define record
 	mv $$out.tmp $$out; cat $$out; exit $$status
 endef
 
-records: buf-range
+records: buf-range gm-ratio leakage
+
+gm-ratio: gmid
+	$(call record,gm_ratio,gm-ratio,tt)
+
+leakage: gmid
+	$(call record,leakage,leakage,tt)
 
 buf-range: gmid
 	$(call record,buf_range,buf-range,$(CORNERS))
