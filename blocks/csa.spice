@@ -49,7 +49,7 @@ xrp1 VDD sp1 VDD rppd w=1u l=38u
 * output branch of the first stage
 xms2 fold2 nbf s2 VSS sg13_lv_nmos w=1u l=2u m=2
 xrs2 s2 VSS VSS rppd w=0.5u l=78u m=2
-xmnc2 x vnc fold2 VSS sg13_lv_nmos w=10u l=1u
+xmnc2 x vnc fold2 VSS sg13_lv_nmos w=20u l=2u
 xmpc2 x vpc a2 VDD sg13_lv_pmos w=10u l=0.5u
 xmp2 a2 d1 sp2 VDD sg13_lv_pmos w=40u l=1u ng=4
 xrp2 VDD sp2 VDD rppd w=1u l=38u
