@@ -1,7 +1,8 @@
 .subckt csa IN OUT IPZ VINR IBCSA VDD VSS
 
 * input device, 20 fingers of 10 um between dummies
-* 200 um2 of gate, about 145 uA, gm 2.9 mS at gm/ID 20 (tt)
+* 200 um2 of gate, about 135 uA, gm/ID near 20 (tt)
+* at 0.42 um or 0.8 um the enc did not improve: the gate capacitance grows faster than 1/f falls
 * fingers stay at 10 um because the kit model does not scale a single finger wider than that
 xmid1 fold VDD VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
 xmi1 fold IN VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
@@ -55,8 +56,9 @@ xmp2 a2 d1 sp2 VDD sg13_lv_pmos w=40u l=1u ng=4
 xrp2 VDD sp2 VDD rppd w=1u l=38u
 
 * class-ab output stage
-* the sink's gate follows x through xcab and rests on the diode xmnb through xrab, so
-* the sink's quiescent current is a mirror of 1.7 uA and both devices move against Cz
+* the sink's gate follows x through xcab and rests on the diode xmnb through xrab (4 us),
+* so its quiescent current of about 25 uA is a mirror, and both devices drive Cz and the
+* 70 uA that the copies carry for a few hundred ns after a large positive charge
 xmo OUT x VDD VDD sg13_lv_pmos w=96u l=0.5u ng=12
 xmon OUT xn VSS VSS sg13_lv_nmos w=12u l=0.5u ng=2
 xcab x xn cap_cmim w=36.5u l=36.5u
@@ -235,8 +237,9 @@ xcz79 IPZ OUT cap_cmim w=11.5u l=11.5u
 xcz80 IPZ OUT cap_cmim w=11.5u l=11.5u
 
 * ipz reference
-* one input finger regulated through its own cascode, so that VR sits at IN's level, then a
-* 30 us low-pass: the copies see the reset device's drain voltage and VINR stays quiet
+* a narrow input finger regulated through its own cascode, so that VR sits at IN's level,
+* then a 60 us low-pass: the copies see the reset device's drain voltage and VINR stays quiet
+* the replica's cascode takes the unfiltered gate, so VR cannot latch high at power-up
 xmr rf VR VDD VDD sg13_lv_pmos w=6.03u l=0.5u
 xmsf rf nbf sf VSS sg13_lv_nmos w=0.5u l=2u
 xrsf sf VSS VSS rppd w=0.5u l=156u
@@ -248,7 +251,8 @@ xcvr2 VINR VSS cap_cmim w=81.6u l=81.6u
 
 * reset gate
 * xmrd copies the input finger's density, so node s and OUT sit about 0.1 V below IN
-* xmrf is one short device at 50 nA, cheaper than copies of mf; it sets only OUT's level
+* xmrf is one short device near 0.1 uA in place of copies of mf, because it sets only
+* OUT's level; xrdv is sized with it
 xmrd rep rep VDD VDD sg13_lv_pmos w=6.3u l=0.5u
 xrdv rep s VSS rhigh w=1u l=36u
 xmss s nbf ss VSS sg13_lv_nmos w=0.5u l=2u
@@ -267,7 +271,7 @@ xmpcb vpc vpc VDD VDD sg13_lv_pmos w=1u l=5u
 xcpc vpc VDD cap_cmim w=18u l=18u
 xmpnc vncd pb VDD VDD sg13_lv_pmos w=1.25u l=2u
 xmncb vncd vncd VSS VSS sg13_lv_nmos w=0.22u l=8u
-* cascode gate low-pass, 10 kHz
+* cascode gate low-pass, 2.7 kHz
 xrnc vncd vnc VSS rhigh w=0.5u l=2028u
 xcnc vnc VSS cap_cmim w=81.6u l=81.6u
 
@@ -280,13 +284,16 @@ xminp hb h VDD VDD sg13_lv_pmos w=0.15u l=4u
 xminn hb h VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xchb hb VSS cap_cmim w=7u l=7u
 xmhs hs pb VDD VDD sg13_lv_pmos w=1u l=2u
-xmhi IN hb hs VDD sg13_lv_pmos w=0.5u l=0.5u
+xmhi IN hb hs VDD sg13_lv_pmos w=0.5u l=2u
 
 * estimated wire load
-xcw_out OUT VSS cparasitic c=10f
+xcw_out OUT VSS cparasitic c=60f
+xcw_ipz IPZ VSS cparasitic c=40f
+xcw_vg vg VSS cparasitic c=40f
 xcw_in IN VSS cparasitic c=5f
 xcw_fold fold VSS cparasitic c=10f
 xcw_fold2 fold2 VSS cparasitic c=2f
 xcw_x x VSS cparasitic c=3f
 xcw_d1 d1 VSS cparasitic c=3f
+xcw_xn xn VSS cparasitic c=3f
 .ends csa
