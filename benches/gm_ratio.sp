@@ -34,6 +34,15 @@ xgmi5 v1 vref outi nb itc vdd 0 shaper_gm
 ef shout vref diff 0 1
 xgmf vref shout shout nb itc vdd 0 shaper_gm
 
+* the same six units around a free shout, whose dc gain from v1 also counts the units'
+* output conductance at shout
+xsi1 v1 vref sfree nb itc vdd 0 shaper_gm
+xsi2 v1 vref sfree nb itc vdd 0 shaper_gm
+xsi3 v1 vref sfree nb itc vdd 0 shaper_gm
+xsi4 v1 vref sfree nb itc vdd 0 shaper_gm
+xsi5 v1 vref sfree nb itc vdd 0 shaper_gm
+xsf vref sfree sfree nb itc vdd 0 shaper_gm
+
 * the cells above live in the shaper's netlist, which is read only when a shaper is placed
 xparked 0 0 0 0 0 0 0 0 shaper
 
@@ -48,11 +57,13 @@ foreach t -40 27 85
     let gi = (i(vouti)[0]-i(vouti)[4])/4m
     let gf = (i(ef)[4]-i(ef)[0])/4m
     let ratio = gi/gf
+    let gain = (v(sfree)[4]-v(sfree)[0])/4m
     let giu = gi*1e6
     let gfu = gf*1e6
     echo "t{$t}_c{$c}_gmi_us = $&giu"
     echo "t{$t}_c{$c}_gmf_us = $&gfu"
     echo "t{$t}_c{$c}_ratio = $&ratio"
+    echo "t{$t}_c{$c}_shout_gain = $&gain"
   end
 end
 .endc

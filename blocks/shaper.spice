@@ -33,6 +33,8 @@ xc2_25 V1 IPZ cap_cmim w=25.82u l=25.82u
 xc2_26 V1 IPZ cap_cmim w=25.82u l=25.82u
 xc2_27 V1 IPZ cap_cmim w=25.82u l=25.82u
 xc2_28 V1 IPZ cap_cmim w=25.82u l=25.82u
+
+* gm_d, two units: c2/gm_d is 1.5 us near code 14 at tt
 xgmd1 V1 VREF IPZ NB ITC VDD VSS shaper_gm
 xgmd2 V1 VREF IPZ NB ITC VDD VSS shaper_gm
 
@@ -124,23 +126,28 @@ xmpnf NF IFIX VDD VDD sg13_lv_pmos w=4u l=4u
 xmnf NF NF VSS VSS sg13_lv_nmos w=2u l=4u
 .ends shaper_bias
 
-.subckt shaper_gm INP INN OUT NB PB VDD VSS wpair=20u wtail=7.6u wtri=2.7u ltri=20u wload=16u wib=0.9u rb=120u
+.subckt shaper_gm INP INN OUT NB PB VDD VSS
+* one unit for gm_d, gm_i and gm_f, so every gm ratio is a count
+
 * pair, 40 um2 a device for 0.8 mV offset, weak inversion (gm/ID 20 to 24)
-xm1 D1 INP S1 VSS sg13_lv_nmos w={wpair} l=2u ng=4
-xm2 OUT INN S2 VSS sg13_lv_nmos w={wpair} l=2u ng=4
-* triode degeneration, gate held a fixed offset above the midpoint so the chain tracks the common mode
-xmt1 S1 G M VSS sg13_lv_nmos w={wtri} l={ltri}
-xmt2 S2 G M VSS sg13_lv_nmos w={wtri} l={ltri}
+xm1 D1 INP S1 VSS sg13_lv_nmos w=20u l=2u ng=4
+xm2 OUT INN S2 VSS sg13_lv_nmos w=20u l=2u ng=4
+
+* triode degeneration near 5 at code 16, gate held a fixed offset above the midpoint
+xmt1 S1 G M VSS sg13_lv_nmos w=2.7u l=20u
+xmt2 S2 G M VSS sg13_lv_nmos w=2.7u l=20u
 * offset is Ib Rb plus a weak-inversion Vgs, so the triode overdrive grows with the code current
 xmd G2 G2 M VSS sg13_lv_nmos w=10u l=1u
-xrb G G2 VSS rhigh w=0.5u l={rb}
-xmib G PB VDD VDD sg13_lv_pmos w={wib} l=4u
-* two tails keep the sources free of dc drop at 1.08 V
-xmtail1 S1 NB VSS VSS sg13_lv_nmos w={wtail} l=8u
-xmtail2 S2 NB VSS VSS sg13_lv_nmos w={wtail} l=8u
-* mirror load, 80 um2 or more a device
-xmload1 D1 D1 VDD VDD sg13_lv_pmos w={wload} l=5u
-xmload2 OUT D1 VDD VDD sg13_lv_pmos w={wload} l=5u
+xrb G G2 VSS rhigh w=0.5u l=120u
+xmib G PB VDD VDD sg13_lv_pmos w=0.9u l=4u
+
+* split tails, because a single one has no room for the degeneration's drop at 1.08 V
+xmtail1 S1 NB VSS VSS sg13_lv_nmos w=7.6u l=8u
+xmtail2 S2 NB VSS VSS sg13_lv_nmos w=7.6u l=8u
+
+* mirror load, 80 um2 a device
+xmload1 D1 D1 VDD VDD sg13_lv_pmos w=16u l=5u
+xmload2 OUT D1 VDD VDD sg13_lv_pmos w=16u l=5u
 .ends shaper_gm
 
 .subckt shaper_ota INN INP OUT PF NF VDD VSS
