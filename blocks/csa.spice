@@ -276,15 +276,13 @@ xrnc vncd vnc VSS rhigh w=0.5u l=2028u
 xcnc vnc VSS cap_cmim w=81.6u l=81.6u
 
 * start-up
-* while the first stage is saturated low (IN below its level, OUT at the top) 1 uA is fed into IN
-* the release is delayed by xchb, so OUT overshoots low and the reset brings it back quickly from below
-xmx h x VSS VSS sg13_lv_nmos w=0.5u l=1u
+* while the first stage is saturated low (IN below its level, x and fold2 near ground), h rises
+* and xmhi follows it with 1 uA into IN until x returns; there is no latch or inverter on h,
+* because a sharp release stalled the transient operating point at ss_cold
+xmx h x VSS VSS sg13_lv_nmos w=2u l=0.5u
 xmph h pb VDD VDD sg13_lv_pmos w=0.25u l=2u
-xminp hb h VDD VDD sg13_lv_pmos w=0.15u l=4u
-xminn hb h VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-xchb hb VSS cap_cmim w=7u l=7u
 xmhs hs pb VDD VDD sg13_lv_pmos w=1u l=2u
-xmhi IN hb hs VDD sg13_lv_pmos w=0.5u l=2u
+xmhi hs h IN VSS sg13_lv_nmos w=0.5u l=2u
 
 * estimated wire load
 xcw_out OUT VSS cparasitic c=60f
