@@ -48,7 +48,7 @@ xgmi4 V1 VREF SHOUT NB ITC VDD VSS shaper_gm
 xgmi5 V1 VREF SHOUT NB ITC VDD VSS shaper_gm
 xgmf VREF SHOUT SHOUT NB ITC VDD VSS shaper_gm
 
-* c_i, 26 units of 2 pF of mim in series with 0.86 pF of gate, 15.6 pF in all
+* c_i, 27 units of 2 pF of mim in series with 0.86 pF of gate, 16.2 pF in all
 * the gate weight of 0.7 moves c_i with the oxide against the mim of c2, and the peak factor
 * takes back part of the gain's mim spread
 * gate leakage pulls cx below vdd, so its resistor stays at 2 Mohm, which adds 0.25 uS to gm_f
@@ -79,6 +79,7 @@ xcim23 SHOUT CX cap_cmim w=36.5u l=36.5u
 xcim24 SHOUT CX cap_cmim w=36.5u l=36.5u
 xcim25 SHOUT CX cap_cmim w=36.5u l=36.5u
 xcim26 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim27 SHOUT CX cap_cmim w=36.5u l=36.5u
 xcig1 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
 xcig2 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
 xcig3 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
@@ -105,6 +106,7 @@ xcig23 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
 xcig24 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
 xcig25 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
 xcig26 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig27 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
 
 * estimated wire load
 xcw_v1 V1 VSS cparasitic c=50f
