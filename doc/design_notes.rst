@@ -1,11 +1,15 @@
 Design notes
 ============
 
-Each design failure met while the first cut was built, with its cause and its fix. Unless
-another run is named, a figure is from the schematic at tt, in a run of the bench named
+Each design failure met while the channel was built, with its cause and its fix, first for
+the first cut and then for the second cut of the CSA and shaper. Unless another run is named, a figure is from the schematic at tt, in a run of the bench named
 beside it (signoff sim signoff/warden-strip.toml BENCH --corner tt) on the netlist of that
 time, which later changes may have moved. The figures of the present netlist are in the
 README's results.
+
+=========
+First cut
+=========
 
 CSA
 ---
@@ -187,3 +191,144 @@ strong-inversion sg13_lv gate capacitor at the virtual-ground node, whose swing 
 The gate capacitor moves only with the oxide thickness (about 4 %), so the sum moves less
 than the MIM corner. The same split on C_i keeps tau_d equal to tau_i. This is not built
 yet; the row gain stays pending at the corners until it is.
+
+==========
+Second cut
+==========
+
+The second cut raises the pole-zero ratio N from 40 to 80 with C2 of 28 pF, builds the CR-stage
+amplifier and the CSA output as class-AB stages, makes gm_d, gm_i and gm_f whole numbers of one
+unit transconductor (2, 5 and 1 units), builds C_i as a composite of MIM and gate capacitance, and
+adds an integrating baseline holder. Figures below are from the schematic, in runs of
+``signoff sim signoff/warden-strip.toml BENCH --corner CORNER`` on the netlist of that time, unless
+the text names the sign-off run of the README's results.
+
+Noise budget
+------------
+
+Pole-zero ratio of 80
+   With N of 80, C2 of 28 pF and gm_d doubled, and the first cut's cells otherwise unchanged, enc
+   at tt fell from 501.6 e to 465.3 e. The enc bench now prints the ENC share of each group from
+   ngspice's integrated noise contributions, and fails where the shares do not add up to the
+   total within 2 %.
+
+Device totals counted twice
+   The first version of that sum read twice the total. ngspice lists a device's total (its name,
+   or its name with a trailing space for a subcircuit device) beside the parts that make it up.
+   wstrip.noise now leaves out a name that begins another name and an underscore.
+
+Holder noise in the shaping band
+   The integrator of the first baseline holder put about 90 e at tt into IPZ (its second stage
+   xm3 56 e, its bias xmnb and xmpb 44 e and 37 e), through the degenerated return device. Three
+   PMOS gate capacitors on the holder's output node filter it, and the holder left the list of
+   large contributors (enc at tt 432.6 e to 424.8 e in a diagnostic run of the same circuit).
+
+Unit cell loads and tails
+   With the unit cell of the first cut's gm_f, the loads and split tails carry their whole
+   current noise against a degenerated gm. At tt each of gm_d's two units has its mirror loads at
+   about 95 e each and its tails at about 65 e each, and each unit of gm_i and gm_f has its loads
+   at about 48 e each.
+
+CSA
+---
+
+Class-AB output stage
+   At N of 80 the CSA output drives 16 pF of Cz and the copies' capacitance, and the copies carry
+   about 70 uA for a few hundred ns after a large positive charge. The output stage's sink now
+   follows the PMOS gate through a coupling capacitor and rests on a diode through 4 us, so its
+   quiescent current of about 25 uA is a mirror and both devices drive the step.
+
+Mf against its copies
+   Mf and each copy are 6 um by 10 um (60 um2) in weak inversion at 1 nA, for a threshold sigma of
+   0.5 mV and a current sigma near 1.5 % of Mf against the mean of its copies. The reset-gate
+   replica is one short device near 0.1 uA, because it only sets OUT's level.
+
+Bias and replica noise
+   The folding sinks are degenerated units over 40 kohm of rppd, which divides the gate's noise by
+   about 3, and their gate sits behind a 6 Mohm and 20 pF low-pass. The filter capacitor is MIM
+   because a MOS gate of that size leaks about 100 nA through the resistor. VINR follows the
+   replica through a 60 us low-pass.
+
+Input device length
+   At 0.42 um or 0.8 um in place of 0.5 um the enc did not improve, because the gate capacitance
+   grows faster than the 1/f noise falls. The input device stays at 200 um2, and its share is
+   about 164 e at tt (white 104 e, 1/f 127 e).
+
+Transient operating point stalled at ss_cold
+   A 1 pF capacitor on the bias reference keeps a transient operating point from stalling on its
+   first edge, and the start-up injector now follows the detector node without a latch, because
+   its sharp release stalled the transient operating point at ss_cold.
+
+Open-loop gain at the slow corners
+   The output branch's cascode is 2 um long for the open-loop gain at ss_hot and ss_cold.
+
+Shaper
+------
+
+Gain 9 % low with gm_i at four units
+   The output conductance of each unit (3.6 to 5.3 % of its gm) adds to gm_f at SHOUT, which cut
+   gm_i/gm_f and set tau_i/tau_d near 0.82, so the held gain read 13.57 mV/MIP at tt. gm_i has a
+   fifth unit, and C_i is sized with it.
+
+Composite C_i
+   C2 between V1 and IPZ floats near 0.6 to 0.8 V on both plates, and C_i at SHOUT swings across
+   VREF +/-0.2 V, so neither can hold a strongly inverted gate capacitor at 1.08 V. C_i is 27 units
+   of 2 pF of MIM from SHOUT to node CX in series with sg13_lv_nmos gates from CX to VSS, CX held
+   near VDD by 2 Mohm of rhigh, for a gate weight of 0.7. The gain then moves against the MIM
+   corner through the peak factor, which falls as tau_i/tau_d rises. A weight of 0.5 moved the RC
+   section's gain by only +3.0 % at ss_hot and -3.7 % at ff_cold in a diagnostic copy with an
+   ideal front end. Gate leakage first held CX at 0.66 to 0.78 V with 4600 um2 of gate behind
+   4 Mohm, and less gate area behind 2 Mohm keeps it at 0.76 to 0.97 V.
+
+Triode degeneration
+   Two triode devices in series, with their gate referred to the midpoint, compress as the
+   square of the voltage across them over the overdrive, about 10 % at 0.18 V and 0.2 V of
+   overdrive, and the overdrive collapses at low codes. gm_f's compression at 215 mV reads 38.7,
+   7.3 and 13.1 % at codes 0, 16 and 31 at tt (gm_sweep). rppd of the same ratio compresses only
+   0.4 to 0.6 % but moves gm by only 1.43 times over the code (design review R4). Open.
+
+Linearity at ff_cold, located
+   In a diagnostic copy with an ideal front end the shaper alone read 2.85 %; with gm_f replaced
+   by a linear conductance 0.92 %, with gm_i replaced 2.89 %. gm_f, the only unit whose input
+   common mode moves with the signal, sets it. With the class-AB CR-stage amplifier and the new
+   CSA in front, transfer at ff_cold reads 0.76 %.
+
+CR-stage amplifier latched
+   The first class-AB amplifier settled with IPZ at 1.19 V: with 4 um by 8 um loads (VSG 0.87 V)
+   the pair left its input range and lost its gain. Wider loads that carry the whole tail bring
+   it back from an IPZ swept to VDD at every corner.
+
+Mirror ratios of narrow devices
+   A 12 um by 4 um tail from a 2 um by 4 um diode gave ten times the current, not six, and the
+   sink 14.5 uA in place of 5 uA. Narrow devices do not scale by width, so the amplifier's mirrors
+   use equal fingers repeated.
+
+CR-stage overshoot
+   sh_step read 16.7 % at tt with the first zero resistor. 100 kohm of rppd (0.5 um by 200 um)
+   brings every corner under 2.4 %. At 250 um the operating point at tt failed on the node IBCSA.
+
+First baseline holder
+   An integrator that drove the return device directly had a gain of only about 40, so the
+   baseline sat 4 mV off and moved with the leakage, and its tail gave 48 nA, a loop time constant
+   of 32 us against the 214 us or more that the gain needs. A Miller integrator with a 3 nA tail
+   and 20 pF replaced it, with a degenerated PMOS return into IPZ and a fixed 120 nA sink so that
+   offsets of either sign are held. Its loop time constant, read after a 0.2 nA step of leakage,
+   is 930 us at 0.1 nA and 596 us at 10 nA at tt, and stays above 326 us at the other corners
+   except ss_cold, where the step did not decay within the run. The clamp of its state while the
+   CSA starts is not built.
+
+Step bench at ss_cold
+   With the holder in, sh_step's transient operating point in 5 us steps stopped at its first
+   time point at ss_cold. It now takes 2 us steps.
+
+Output buffer
+-------------
+
+Bottom of the input range at ss_cold
+   buf_range (make buf-range) read the buffer 11.1 mV low at VREF - 0.2 V and 22.4 mV low at
+   VREF - 0.25 V at ss_cold against its offset, so a -13 MIP event at OUT would bend the line. x
+   sits at 0.46 V there, and the cascode under x in the PMOS pair's stacked-diode mirror left
+   saturation. A wide-swing cascode mirror with its cascode gate at 32 times the current density
+   holds the error within 0.9 mV over VREF +/-0.25 V at ss_cold. At ff_hot the buffer still reads
+   3.5 mV low at VREF - 0.2 V and 6.7 mV low at VREF - 0.25 V, as before the change, which is a
+   gain error of the loop and belongs to the buffer's corner work.

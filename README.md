@@ -1,6 +1,6 @@
 # warden-strip
 
-warden-strip is one channel of a silicon-strip readout front end in IHP SG13G2 at 1.2 V, for X-ray and gamma inspection chips that read many strips per die. A folded-cascode charge-sensitive amplifier (CSA) integrates the strip's charge on a MIM capacitor and is reset by a MOS transistor. Forty copies of that reset device and of its feedback capacitor cancel the CSA's decay and deliver exactly -40 times the detector current to a gm-C CR-RC shaper. A 5-bit code sets the shaper's bias current and so its peaking time. A hold switch stores the peak, and an output buffer that is powered only around its read slot drives the shared read bus. A test-pulse injector on a 5-bit current DAC feeds the CSA input for the peaking-time trim.
+warden-strip is one channel of a silicon-strip readout front end in IHP SG13G2 at 1.2 V, for X-ray and gamma inspection chips that read many strips per die. A folded-cascode charge-sensitive amplifier (CSA) integrates the strip's charge on a MIM capacitor and is reset by a MOS transistor. Eighty copies of that reset device and of its feedback capacitor cancel the CSA's decay and deliver exactly -80 times the detector current to a gm-C CR-RC shaper, whose transconductors are whole numbers of one unit cell. An integrating holder returns the shaper's baseline to VREF. A 5-bit code sets the shaper's bias current and so its peaking time. A hold switch stores the peak, and an output buffer that is powered only around its read slot drives the shared read bus. A test-pulse injector on a 5-bit current DAC feeds the CSA input for the peaking-time trim.
 
 ```
         TPC[4:0] TP TPEN                                 TC[4:0]
@@ -11,7 +11,7 @@ warden-strip is one channel of a silicon-strip readout front end in IHP SG13G2 a
                |                                            | shaping current
   strip   +------------------+  IPZ   +------------------------------+     +------+     +--------+
   ------->| IN  csa      OUT |------->| CR stage (C2, gm_d)  RC (gm) |---->| hold |---->| outbuf |--> OUT
-  5 pF    | Cf, Mf | Cz, 40 Mf|  VINR  |            shaper            |     +------+     +--------+   bus 1 pF
+  5 pF    | Cf, Mf | Cz, 80 Mf|  VINR  |            shaper            |     +------+     +--------+   bus 1 pF
   1 nA    +------------------+        +------------------------------+       HOLD        EN  RD
 ```
 
@@ -47,11 +47,11 @@ The planted fault (Cz of 30 in place of 40 units) fails function at typical, as 
 
 | Block | File | Function |
 |---|---|---|
-| csa | blocks/csa.spice | PMOS-input folded cascode, Cf of 0.2 pF, reset Mf, 40 pole-zero copies with Cz = 40 Cf, start-up path |
-| shaper | blocks/shaper.spice | CR stage around a virtual ground (C2 of 14 pF, gm_d), RC stage (gm_i, gm_f, C_i of 14 pF), triode-degenerated gm cells |
+| csa | blocks/csa.spice | PMOS-input folded cascode with a class-AB output, Cf of 0.2 pF, reset Mf, 80 pole-zero copies with Cz = 80 Cf, filtered VINR replica, start-up path |
+| shaper | blocks/shaper.spice | class-AB CR stage around a virtual ground (C2 of 28 pF, gm_d of 2 units), RC stage (gm_i of 5 units, gm_f of 1 unit, C_i of MIM in series with gate capacitance), one triode-degenerated unit transconductor, integrating baseline holder |
 | tcdac | blocks/tcdac.spice | shaping-time current, 5 fixed units plus the code |
 | hold | blocks/hold.spice | transmission gate with half-size dummies onto a MIM capacitor |
-| outbuf | blocks/outbuf.spice | unity-gain buffer powered by EN, complementary input pairs, read switch closed by RD |
+| outbuf | blocks/outbuf.spice | unity-gain buffer powered by EN, complementary input pairs, wide-swing cascode mirror, read switch closed by RD |
 | injector | blocks/injector.spice | 5-bit current DAC steered by TP into Cinj, off while TPEN is low |
 | channel | blocks/channel.spice | wiring of the blocks and estimated wire loads (not a sign-off cell) |
 
