@@ -4,7 +4,7 @@ xbias ITC IFIX NB NF VDD VSS shaper_bias
 
 * cr stage
 xota IPZ VINR V1 IFIX NF VDD VSS shaper_ota
-* c2, 28 units of 1 pF
+* c2, 29 units of 1 pF
 xc2_1 V1 IPZ cap_cmim w=25.82u l=25.82u
 xc2_2 V1 IPZ cap_cmim w=25.82u l=25.82u
 xc2_3 V1 IPZ cap_cmim w=25.82u l=25.82u
@@ -33,6 +33,7 @@ xc2_25 V1 IPZ cap_cmim w=25.82u l=25.82u
 xc2_26 V1 IPZ cap_cmim w=25.82u l=25.82u
 xc2_27 V1 IPZ cap_cmim w=25.82u l=25.82u
 xc2_28 V1 IPZ cap_cmim w=25.82u l=25.82u
+xc2_29 V1 IPZ cap_cmim w=25.82u l=25.82u
 
 * gm_d, two units: c2/gm_d is 1.5 us near code 13 at tt
 xgmd1 V1 VREF IPZ NB ITC VDD VSS shaper_gm
@@ -42,7 +43,7 @@ xgmd2 V1 VREF IPZ NB ITC VDD VSS shaper_gm
 xholder SHOUT VREF IPZ IFIX NF VDD VSS shaper_holder
 
 * rc stage, gm_i five units and gm_f one
-* each unit's output conductance (4 to 5 % of its gm) adds to gm_f at shout, so gm_i carries
+* each unit's output conductance (about 3.5 % of its gm) adds to gm_f at shout, so gm_i carries
 * a fifth unit to hold the held gain
 xgmi1 V1 VREF SHOUT NB ITC VDD VSS shaper_gm
 xgmi2 V1 VREF SHOUT NB ITC VDD VSS shaper_gm
@@ -51,7 +52,7 @@ xgmi4 V1 VREF SHOUT NB ITC VDD VSS shaper_gm
 xgmi5 V1 VREF SHOUT NB ITC VDD VSS shaper_gm
 xgmf VREF SHOUT SHOUT NB ITC VDD VSS shaper_gm
 
-* c_i, 27 units of 2 pF of mim in series with 0.86 pF of gate, 16.2 pF in all
+* c_i, 28 units of 2 pF of mim in series with 0.86 pF of gate, 16.8 pF in all
 * the gate weight of 0.7 moves c_i with the oxide against the mim of c2, and the peak factor
 * takes back part of the gain's mim spread
 * gate leakage pulls cx below vdd, so its resistor stays at 2 Mohm, which adds 0.25 uS to gm_f
@@ -83,6 +84,7 @@ xcim24 SHOUT CX cap_cmim w=36.5u l=36.5u
 xcim25 SHOUT CX cap_cmim w=36.5u l=36.5u
 xcim26 SHOUT CX cap_cmim w=36.5u l=36.5u
 xcim27 SHOUT CX cap_cmim w=36.5u l=36.5u
+xcim28 SHOUT CX cap_cmim w=36.5u l=36.5u
 xcig1 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
 xcig2 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
 xcig3 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
@@ -110,6 +112,7 @@ xcig24 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
 xcig25 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
 xcig26 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
 xcig27 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
+xcig28 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
 
 * estimated wire load
 xcw_v1 V1 VSS cparasitic c=50f
@@ -123,7 +126,7 @@ xcw_x CX VSS cparasitic c=60f
 * code current, mirrored 1:1 to the tail reference
 xmpitc ITC ITC VDD VDD sg13_lv_pmos w=8u l=4u
 xmpnb NB ITC VDD VDD sg13_lv_pmos w=8u l=4u
-xmnb NB NB VSS VSS sg13_lv_nmos w=12u l=8u
+xmnb NB NB VSS VSS sg13_lv_nmos w=24u l=16u
 
 * fixed current for the integrator amplifier
 xmpfix IFIX IFIX VDD VDD sg13_lv_pmos w=4u l=4u
@@ -134,25 +137,30 @@ xmnf NF NF VSS VSS sg13_lv_nmos w=2u l=4u
 .subckt shaper_gm INP INN OUT NB PB VDD VSS
 * one unit for gm_d, gm_i and gm_f, so every gm ratio is a count
 
-* pair, 40 um2 a device for 0.8 mV offset, weak inversion (gm/ID 20 to 24)
-xm1 D1 INP S1 VSS sg13_lv_nmos w=20u l=2u ng=4
-xm2 OUT INN S2 VSS sg13_lv_nmos w=20u l=2u ng=4
+* pair, 40 um2 a device for 0.8 mV offset
+* l of 4 um keeps gm/ID near 20 and drops s1 and s2 by about 55 mV, which gives xm1 and
+* gm_i's xm2 their drain room at 1.08 V
+xm1 D1 INP S1 VSS sg13_lv_nmos w=10u l=4u ng=2
+xm2 OUT INN S2 VSS sg13_lv_nmos w=10u l=4u ng=2
 
-* triode degeneration near 5 at code 16, gate held a fixed offset above the midpoint
-xmt1 S1 G M VSS sg13_lv_nmos w=2.7u l=20u
-xmt2 S2 G M VSS sg13_lv_nmos w=2.7u l=20u
+* triode degeneration, gm of the pair near 3.7 times the cell's at tt
+* the cell's noise factor follows that ratio, and the pair's lower gm/ID keeps it linear
+xmt1 S1 G M VSS sg13_lv_nmos w=4.2u l=20u
+xmt2 S2 G M VSS sg13_lv_nmos w=4.2u l=20u
 * offset is Ib Rb plus a weak-inversion Vgs, so the triode overdrive grows with the code current
 xmd G2 G2 M VSS sg13_lv_nmos w=10u l=1u
 xrb G G2 VSS rhigh w=0.5u l=120u
 xmib G PB VDD VDD sg13_lv_pmos w=0.9u l=4u
 
 * split tails, because a single one has no room for the degeneration's drop at 1.08 V
-xmtail1 S1 NB VSS VSS sg13_lv_nmos w=7.6u l=8u
-xmtail2 S2 NB VSS VSS sg13_lv_nmos w=7.6u l=8u
+* 243 um2 a device for 1/f
+xmtail1 S1 NB VSS VSS sg13_lv_nmos w=15.2u l=16u
+xmtail2 S2 NB VSS VSS sg13_lv_nmos w=15.2u l=16u
 
-* mirror load, 80 um2 a device
-xmload1 D1 D1 VDD VDD sg13_lv_pmos w=16u l=5u
-xmload2 OUT D1 VDD VDD sg13_lv_pmos w=16u l=5u
+* mirror load, 320 um2 a device for 1/f at the same w/l
+* no source resistor, because at ss_hot the drop comes out of xm1's drain room
+xmload1 D1 D1 VDD VDD sg13_lv_pmos w=32u l=10u
+xmload2 OUT D1 VDD VDD sg13_lv_pmos w=32u l=10u
 .ends shaper_gm
 
 .subckt shaper_ota INN INP OUT PF NF VDD VSS
