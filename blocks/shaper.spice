@@ -35,7 +35,7 @@ xc2_27 V1 IPZ cap_cmim w=25.82u l=25.82u
 xc2_28 V1 IPZ cap_cmim w=25.82u l=25.82u
 xc2_29 V1 IPZ cap_cmim w=25.82u l=25.82u
 
-* gm_d, two units: c2/gm_d is 1.5 us near code 13 at tt
+* gm_d, two units: c2/gm_d is 1.5 us near code 10 at tt
 xgmd1 V1 VREF IPZ NB ITC VDD VSS shaper_gm
 xgmd2 V1 VREF IPZ NB ITC VDD VSS shaper_gm
 

@@ -12,7 +12,7 @@ xdrv0 TC0 S0 VDD VSS tcdac_buffer
 
 * fixed part, 5 units
 * output units are 1.8 times the reference's, 0.225 uA, which puts the trim of the unit
-* transconductor at code 13 at tt and keeps ss_hot, the slowest corner, at code 25
+* transconductor at code 10 at tt, 17 at ss_hot, 5 at ff_cold and 4 at ss_cold
 xmfix D5 IBSH VSS VSS sg13_lv_nmos w=1.8u l=8u m=5
 xsfix ITC VDD D5 VSS sg13_lv_nmos w=2u l=0.5u m=5
 
