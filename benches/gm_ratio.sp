@@ -49,6 +49,11 @@ xparked 0 0 0 0 0 0 0 0 shaper
 .options method=gear reltol=1e-4
 .control
 foreach t -40 27 85
+  * a figure's name takes no minus sign
+  set tl = $t
+  if $t < 0
+    set tl = m40
+  end
   foreach c 0 16 31
     alterparam code=$c
     reset
@@ -60,10 +65,10 @@ foreach t -40 27 85
     let gain = (v(sfree)[4]-v(sfree)[0])/4m
     let giu = gi*1e6
     let gfu = gf*1e6
-    echo "t{$t}_c{$c}_gmi_us = $&giu"
-    echo "t{$t}_c{$c}_gmf_us = $&gfu"
-    echo "t{$t}_c{$c}_ratio = $&ratio"
-    echo "t{$t}_c{$c}_shout_gain = $&gain"
+    echo "t{$tl}_c{$c}_gmi_us = $&giu"
+    echo "t{$tl}_c{$c}_gmf_us = $&gfu"
+    echo "t{$tl}_c{$c}_ratio = $&ratio"
+    echo "t{$tl}_c{$c}_shout_gain = $&gain"
   end
 end
 .endc
