@@ -47,6 +47,7 @@ class Channel:
     test_pulses: list = field(default_factory=list)
     ramp: float = 0.0
     noise_resistor: float = 0.0
+    leakage: float = LEAKAGE
 
     def _digital(self, name, edges):
         """A clock from (time, level) pairs, 1 ns edges, through 100 ohm."""
@@ -93,7 +94,7 @@ class Channel:
 
         # detector: 5 pF, 1 nA into IN, charge as 10 ns current pulses
         out.append(f"cdetector in 0 {DETECTOR_CAPACITANCE:.6g}")
-        out.append(f"ileakage 0 in dc {LEAKAGE:.6g}")
+        out.append(f"ileakage 0 in dc {self.leakage:.6g}")
         if self.noise_resistor:
             # leakage shot noise: 4kT/R equals 2qI; the resistor's far end follows IN, so it
             # carries no signal or DC and loads nothing, and only its noise current enters IN

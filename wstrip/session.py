@@ -127,6 +127,17 @@ def trimmed_code():
     return code, tpeak, seen
 
 
+def held_baseline(channel, settings):
+    """OUT less VREF in mV, 30 ns into the read slot of the channel's first cycle."""
+    sim = Session(channel, settings)
+    sim.load()
+    read = channel.cycles[0].read_time
+    time = sim.tran(10e-9, read + 50e-9, 20e-9)
+    out = measure.sample(time, sim.ng.vector("v(out)"), read)
+    reference = measure.sample(time, sim.ng.vector("v(vref)"), read)
+    return (out - reference) * 1e3
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
