@@ -54,7 +54,7 @@ rsi stepi shout 10meg
 .control
 * operating point by 10 ms of transient in 2 us steps: Newton failed at tt, and 5 us steps
 * stopped at the first time point at ss_cold once the baseline holder was in
-optran 0 0 0 2u 10m 0
+optran 1 1 1 2u 10m 0
 op
 let v0 = v(vinr)
 alterparam vinr0 = $&v0

@@ -321,6 +321,41 @@ Step bench at ss_cold
    With the holder in, sh_step's transient operating point in 5 us steps stopped at its first
    time point at ss_cold. It now takes 2 us steps.
 
+Unit noise and the triode width
+   The unit's loads and tails now have four times the area at the same W/L (loads 32 um by
+   10 um, tails 15.2 um by 16 um), the pair is 10 um by 4 um, and the triode devices are 4.2 um
+   wide, so the pair's gm is about 3.7 times the unit's at tt in place of 6.3 and the noise factor
+   falls with it. enc at tt went from 427.9 e to 359.1 e and at ss_hot from 492 e to 400.9 e.
+   rppd of 8 to 16 kohm in the loads' sources cut a unit's noise at tt by 9 to 14 %, but at ss_hot
+   took 40 to 80 mV of the pair's drain room and raised the compression at 131 mV from 12 % to
+   17 to 22 %, so they are not used. The longer loads raised their VSG by about 40 mV at ss_hot,
+   which the longer pair wins back. The lower output conductance raised the held gain to
+   16.50 mV/MIP at ff_cold, so C2 and C_i are one unit larger each (29 and 28 units).
+
+Linearity at ss_hot
+   A DC sweep of one unit at ss_hot and code 28 read its gm 40 % above the centre value at
+   -120 mV and 22 % below at +120 mV: at the highest code current the split tail on the low side
+   leaves saturation. With the wider triode devices ss_hot trims at code 17, and transfer there
+   reads 2.15 % in place of 3.63 %.
+
+Linearity at ff_hot, three attempts
+   transfer at ff_hot reads the two signs' slopes 6.6 % apart and a nonlinearity of 3.94 %
+   (schematic, signoff sim on a699ec2).
+
+   1. The wider triode devices above, which fixed ss_hot: 5.29 % before, 3.94 % after.
+   2. A 20 us low-pass (2 Mohm of rhigh and PMOS gate capacitance) in front of the holder's
+      input, on the guess that an event's swing took the integrator's nA pair past its linear
+      range: 7.90 %, the slopes 16.5 % apart. Not kept.
+   3. A diagnostic copy without the baseline holder (not the product) reads 0.59 % at ff_hot,
+      so the holder is the cause. Its mechanism is not found yet. Open.
+
+ENC at the hot corners
+   enc reads 359.1 e at tt, 400.9 e at ss_hot and 441.7 e at ff_hot in a diagnostic run of the
+   unit before its last sizing. The attempts so far are the pole-zero ratio of 80, the filtered
+   CSA bias, VINR and holder, and the unit's area and degeneration ratio, each recorded above.
+   The input device alone reads 180 to 207 e at the hot corners against its 100 e line, and its
+   length does not help (CSA, Input device length). Open.
+
 Output buffer
 -------------
 
