@@ -206,6 +206,46 @@ the text names the sign-off run of the README's results.
 Noise budget
 ------------
 
+ENC shares of each group at tt and at the worst corner (ff_hot), as the enc bench prints them in
+the sign-off run of the README's results (schematic, commit a699ec2), against the budget of the
+worst corner. The shares add in quadrature to the total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt (e)
+     - ff_hot (e)
+     - Budget (e)
+   * - leakage and reset
+     - 173.9
+     - 184.4
+     - 190
+   * - input device
+     - 158.9
+     - 201.9
+     - 100
+   * - CSA bias, VINR replica and CR-stage amplifier
+     - 94.9
+     - 110.5
+     - 100
+   * - gm_d
+     - 178.6
+     - 224.6
+     - 250
+   * - gm_i and gm_f
+     - 161.2
+     - 202.1
+     - 120
+   * - baseline holder and the rest
+     - 78.5
+     - 104.6
+     - 60
+   * - total
+     - 359.1
+     - 435.7
+     - 370
+
 Pole-zero ratio of 80
    With N of 80, C2 of 28 pF and gm_d doubled, and the first cut's cells otherwise unchanged, enc
    at tt fell from 501.6 e to 465.3 e. The enc bench now prints the ENC share of each group from
@@ -317,9 +357,11 @@ First baseline holder
    except ss_cold, where the step did not decay within the run. The clamp of its state while the
    CSA starts is not built.
 
-Step bench at ss_cold
+Step bench operating point
    With the holder in, sh_step's transient operating point in 5 us steps stopped at its first
-   time point at ss_cold. It now takes 2 us steps.
+   time point at ss_cold, and with the final unit cell the one in 2 us steps failed at tt on
+   the node IBSH (sign-off run of a699ec2). The deck now tries Newton, gmin and source stepping
+   before the transient in 2 us steps, and reads 2.12 to 3.14 % at every corner.
 
 Unit noise and the triode width
    The unit's loads and tails now have four times the area at the same W/L (loads 32 um by
@@ -350,8 +392,8 @@ Linearity at ff_hot, three attempts
       so the holder is the cause. Its mechanism is not found yet. Open.
 
 ENC at the hot corners
-   enc reads 359.1 e at tt, 400.9 e at ss_hot and 441.7 e at ff_hot in a diagnostic run of the
-   unit before its last sizing. The attempts so far are the pole-zero ratio of 80, the filtered
+   enc reads 359.1 e at tt, 400.9 e at ss_hot and 435.7 e at ff_hot in the sign-off run of the
+   README's results. The attempts so far are the pole-zero ratio of 80, the filtered
    CSA bias, VINR and holder, and the unit's area and degeneration ratio, each recorded above.
    The input device alone reads 180 to 207 e at the hot corners against its 100 e line, and its
    length does not help (CSA, Input device length). Open.

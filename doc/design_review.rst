@@ -61,54 +61,54 @@ The plan of the channel was reviewed before design work, the first cut was revie
      - ENC is set by the shaper's gm cells and the CSA's bias and replica chain, not by the input device (501.6 e at tt, 730.4 e at ff_cold).
      - blocking
      - N of 80 with C2 of 28 pF; degenerated, filtered sinks and a filtered VINR replica in the CSA; a filtered holder output. The unit cell's loads and tails still carry their whole noise.
-     - enc at every corner with the share of each group. @R10@
+     - enc at every corner with the share of each group. enc: 359.1 e at tt, 299.4 to 323.4 e at the cold corners, 400.9 e at ss_hot and 435.7 e at ff_hot (pending). Input device 158.9 e and gm_d 178.6 e at tt.
    * - R11
      - The held gain moves with temperature, because gm_i, gm_f and gm_d were three different cells.
      - blocking
      - One unit transconductor: gm_d, gm_i and gm_f are 2, 5 and 1 units on one bias.
-     - transfer at every corner; gm_ratio design bench (make gm-ratio, doc/records/gm_ratio.txt). @R11@
+     - transfer at every corner; gm_ratio design bench (make gm-ratio, doc/records/gm_ratio.txt). gain 14.22 to 15.87 mV/MIP over the five corners; gm_i/gm_f of the cells 4.84 to 4.89 from -40 to 85 C at codes 0, 16 and 31.
    * - R13
      - Linearity breaks at ss_hot and ff_cold (7.15 % and 6.92 %), and Mf against its copies is not matched.
      - blocking
      - Class-AB CSA output and CR-stage amplifier; Mf and each copy at 60 um2 for a 0.5 mV threshold sigma. The cause at ss_hot and ff_cold is in the design notes.
-     - transfer at every corner; gain_mismatch and linearity_mismatch, transfer with 10 fixed-seed samples at tt. @R13@
+     - transfer at every corner; gain_mismatch and linearity_mismatch, transfer with 10 fixed-seed samples at tt. nonlinearity 0.27 % at tt, 2.15 % at ss_hot, 0.79 % at ff_cold, 3.94 % at ff_hot (pending, the holder bends the line there); mismatch samples 0.13 to 0.88 %, gain 14.64 to 15.23 mV/MIP.
    * - R14
      - The held baseline follows the detector leakage (26 mV at 1 nA, 171 mV at 10 nA).
      - serious
      - An integrating baseline holder returns SHOUT to VREF by a current into IPZ.
-     - baseline (30 samples); leakage design bench (make leakage, doc/records/leakage.txt); transfer at ss_cold reads +13 MIPs at OUT. @R14@
+     - baseline (30 samples); leakage design bench (make leakage, doc/records/leakage.txt); transfer at ss_cold reads +13 MIPs at OUT. baseline sigma 2.77 mV (30 samples); held baseline 1.01, 1.03 and 1.22 mV at 0.1, 1 and 10 nA at tt; transfer at ss_cold 1.23 %.
    * - R17
      - With every gm ratio a count, the MIM corner alone fills the gain window.
      - blocking
      - C2 floats and C_i swings across VREF, so neither holds an inverted gate at 1.08 V. C_i is a series composite of MIM and gate capacitance of gate weight 0.7, which moves the gain against the MIM corner through the peak factor.
-     - transfer at every corner. @R17@ The crossings are not run yet.
+     - transfer at every corner. 14.22 mV/MIP at ss_hot (wcs) and 15.87 mV/MIP at ff_cold (bcs), a spread of 1.12 against the MIM corner's 1.22. The crossings are not run yet.
    * - R18
      - gm_d's noise line needs N of 80 or more and C2 of 28 pF or more.
      - serious
      - N of 80, C2 of 28 pF.
-     - enc, share of gm_d. @R18@
+     - enc, share of gm_d. gm_d 178.6 e at tt, 203.0 e at ss_hot, 224.6 e at ff_hot.
    * - R19
      - A larger N overloads the slew of the CSA and of the CR-stage amplifier.
      - serious
      - Class-AB output stages in the CSA (about 25 uA quiescent) and in the CR-stage amplifier (about 4 uA quiescent, about 90 uA peaks).
-     - csa_step, sh_step and transfer at N of 80, both signs. @R19@
+     - csa_step, sh_step and transfer at N of 80, both signs. csa_step 0.88 to 3.69 %, sh_step 2.12 to 3.14 % (signoff sim on 9e0b1b0), slopes of the two signs 0.95 % apart at tt.
    * - R20
      - A noise voltage at IPZ is weighted by (Cz + C2)/N, 0.55 pF.
      - serious
      - VINR behind a 60 us low-pass, about 6 nV/rtHz white-equivalent; the CR-stage amplifier's pair at 40 um2 a side and 6.6 uA.
-     - enc, share of the CSA bias, replica and CR-stage amplifier. @R20@
+     - enc, share of the CSA bias, replica and CR-stage amplifier. CSA bias, VINR and CR-stage amplifier 94.9 e at tt, 128.9 e at ss_hot; the VINR chain about 21 e at tt in a diagnostic run.
    * - R21
      - The baseline holder's bandwidth, loop type and start-up are not pinned.
      - minor
      - A Miller integrator with a loop time constant of 326 us or more (0.1 to 10 nA, every corner but ss_cold, design deck). The clamp of its state at start-up is not built (pending).
-     - leakage design bench; function (startup) with the holder. @R21@
+     - leakage design bench; function (startup) with the holder. startup 124 to 219 us over the five corners with the holder in.
    * - C1
      - No row is sure to see the output buffer clip at full scale: at 1.08 V and -40 C a buffer that follows only to VREF - 0.12 V passes function, settling and buffer stability.
      - serious
      - transfer reads OUT 30 ns into the read slot, through hold and outbuf into the 1 pF bus, at every corner. The buffer did lose 11.1 mV at VREF - 0.2 V at ss_cold, and its PMOS-side mirror is now a wide-swing cascode.
-     - transfer at ss_cold; buf_range design deck (make buf-range, doc/records/buf_range.txt): 0.05 mV at VREF - 0.2 V at ss_cold. @C1@
+     - transfer at ss_cold; buf_range design deck (make buf-range, doc/records/buf_range.txt): 0.05 mV at VREF - 0.2 V at ss_cold. transfer at ss_cold reads OUT at +/-13 MIPs with a nonlinearity of 1.23 %.
    * - C2
      - Mismatch between Mf and its copies breaks linearity, and no row simulates it.
      - blocking
      - Mf and each copy at 60 um2 (sigma of Mf against its copies 1.45 % at 27 C and 1.84 % at -40 C in a 30-seed diagnostic). Rows gain_mismatch and linearity_mismatch in the project's own configuration.
-     - transfer with 10 fixed-seed mismatch samples at tt. @C2@
+     - transfer with 10 fixed-seed mismatch samples at tt. gain_mismatch 14.64 to 15.23 mV/MIP, linearity_mismatch 0.13 to 0.88 %.

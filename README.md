@@ -19,29 +19,31 @@ Every device is sg13_lv MOS, rppd, rhigh or cap_cmim from the IHP SG13G2 kit, an
 
 ## Results
 
-Figures of the schematic, with junction areas and estimated wire loads, from `signoff run signoff/warden-strip.toml` on commit 5d30997 (2026-12-22, 10.5 minutes on 8 cores, 72 CPU-minutes). The corners are the configuration's (tt, ss_hot, ss_cold, ff_hot, ff_cold). No block is drawn yet and no model is built, so no figure is extracted or from the model. Rows that miss, or are not met at every corner, are listed with their best figure in signoff/pending.
+Figures of the schematic, with junction areas and estimated wire loads, from `signoff run signoff/warden-strip.toml` on a clean clone of commit a699ec2 (2026-12-23, 22 minutes on 8 cores for the rows, 4 minutes for the planted fault). That run failed shaper_stability at tt on an operating point. The next commit (9e0b1b0) changes only the sh_step deck's operating-point way, and sh_step then read 2.66 % at tt and 2.12 to 3.14 % at the other corners (signoff sim, schematic). The corners are the configuration's (tt, ss_hot, ss_cold, ff_cold, ff_hot). No block is drawn yet and no model is built, so no figure is extracted or from the model. Rows that miss are listed with their best figure in signoff/pending.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function at typical (read gain, mV/MIP) | 13.5 to 16.5 | 15.06 | | met |
-| function at every corner (mV/MIP) | 13.5 to 16.5 | 15.06 | 17.65 at ff_cold | missed at ff_cold, pending |
-| held gain after trim (mV/MIP) | 13.5 to 16.5 | 15.26 | 18.73 at ff_cold | missed at ff_cold and ss_cold, pending |
-| ENC at 5 pF and 1 nA (e- rms) | 400 or less | 501.6 | 730.4 at ff_cold | missed at every corner, pending |
-| peaking time after trim (us) | 1.455 to 1.545 | 1.501 (code 15) | 1.540 at ss_cold | met |
-| nonlinearity over +/-13 MIPs (% of full scale) | 3 or less | 1.59 | 7.15 at ss_hot | missed at ss_hot and ff_cold, pending |
-| settling 30 ns into the slot (mV) | 0.4 or less | 0.055 | 0.73 at ss_hot | missed at ss_hot, pending |
-| baseline sigma, 30 mismatch samples (mV) | 10 or less | 10.40 | tt only | missed, pending |
-| power at typical (uW) | 500 or less | 224.9 | tt only | met |
-| shortest peaking time of the code (us) | 1.0 or less | 0.949 | tt only | met |
-| longest peaking time of the code (us) | 2.2 or more | 8.17 | tt only | met |
-| CSA step overshoot (%) | 5 or less | 0.84 | 1.26 at ff_cold | met |
-| shaper step overshoot (%) | 5 or less | 3.40 | 4.15 at ss_cold | met |
-| buffer step overshoot (%) | 5 or less | 2.41 | 9.63 at ff_cold | missed at ff_cold and ff_hot, pending |
-| start-up after a 10 us supply ramp (us) | 1000 or less | 116 | 286 at ff_cold | met |
+| function at typical (read gain, mV/MIP) | 13.5 to 16.5 | 15.34 | | met |
+| function at every corner (mV/MIP) | 13.5 to 16.5 | 15.34 | 14.56 at ss_hot, 15.89 at ff_cold | met |
+| held gain after trim (mV/MIP) | 13.5 to 16.5 | 14.94 | 14.22 at ss_hot, 15.87 at ff_cold | met |
+| ENC at 5 pF and 1 nA (e- rms) | 400 or less | 359.1 | 400.9 at ss_hot, 435.7 at ff_hot | missed at ss_hot and ff_hot, pending |
+| peaking time after trim (us) | 1.455 to 1.545 | 1.491 (code 10) | 1.480 at ff_hot, 1.519 at ff_cold | met |
+| nonlinearity over +/-13 MIPs (% of full scale) | 3 or less | 0.27 | 3.94 at ff_hot | missed at ff_hot, pending |
+| settling 30 ns into the slot (mV) | 0.4 or less | 0.052 | 0.79 at ss_hot | missed at ss_hot, pending |
+| baseline sigma, 30 mismatch samples (mV) | 10 or less | 2.77 | tt only | met |
+| power at typical (uW) | 500 or less | 314.4 | tt only | met |
+| shortest peaking time of the code (us) | 1.0 or less | 0.769 | tt only | met |
+| longest peaking time of the code (us) | 2.2 or more | 4.56 | tt only | met |
+| CSA step overshoot (%) | 5 or less | 3.69 | 3.69 at tt | met |
+| shaper step overshoot (%) | 5 or less | 2.66 (9e0b1b0) | 3.14 at ss_cold (9e0b1b0) | met in signoff sim, not measured in the named run |
+| buffer step overshoot (%) | 5 or less | 1.43 | 8.97 at ff_cold | missed at ff_cold and ff_hot, pending |
+| start-up after a 10 us supply ramp (us) | 1000 or less | 181 | 219 at ss_hot | met |
 | model against the transistors (%) | 3 or less | | | no model yet, pending |
-| test-pulse charge sigma/mean, 30 samples (stretch) | 0.02 or less | 0.0118 | tt only | met |
+| held gain, 10 mismatch samples at tt (mV/MIP) | 13.5 to 16.5 | 14.64 to 15.23 | | met (project's own row) |
+| nonlinearity, 10 mismatch samples at tt (%) | 3 or less | 0.13 to 0.88 | | met (project's own row) |
+| test-pulse charge sigma/mean, 30 samples (stretch) | 0.02 or less | 0.0116 | tt only | met |
 
-The planted fault (Cz of 30 in place of 40 units) fails function at typical, as it must. At typical the trim picks code 15. transfer at tt reads a slope mismatch of 4.4 % between the two signs of charge.
+The ENC shares that the enc bench prints at tt are 173.9 e for the leakage and reset, 158.9 e for the input device, 94.9 e for the CSA bias, VINR replica and CR-stage amplifier, 178.6 e for gm_d, 161.2 e for gm_i and gm_f, and 78.5 e for the rest. The trim picks code 10 at tt, 17 at ss_hot, 4 at ss_cold, 5 at ff_cold and 18 at ff_hot. The planted fault (Cz of 60 in place of 80 units) fails function at typical, as it must.
 
 ## Blocks
 
@@ -76,12 +78,13 @@ The production trim is wstrip.trim. With the injector on at TPC 10, a test pulse
 
 ## Use
 
-Two commands set up a fresh machine and run the work. Both build the gm/ID tables (make gmid, written to build/) first.
+These commands set up a fresh machine and run the work. Each builds the gm/ID tables (make gmid, written to build/) first.
 
 | Command | What it runs |
 |---|---|
 | `make function` | the function bench at typical: 10 us supply ramp, trim, start-up time and read gain |
 | `make test` | the pytest cases, then `signoff run` on every configuration in signoff/ |
+| `make records` | the design benches outside the sign-off (buffer input range, gm_i/gm_f over temperature and code, held baseline against leakage), written to doc/records/ |
 
 CI runs .ci/run, which installs the Python packages in requirements.txt and then runs the same tests and sign-off.
 
