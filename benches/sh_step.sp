@@ -52,8 +52,9 @@ rsi stepi shout 10meg
 
 .options method=gear reltol=1e-4
 .control
-* operating point by 10 ms of transient in 2 us steps: Newton failed at tt, and 5 us steps
-* stopped at the first time point at ss_cold once the baseline holder was in
+* operating point by gmin and source stepping, else 10 ms of transient in 2 us steps: the
+* transient alone failed at tt on IBSH with the final unit cell, and 5 us steps stopped at
+* the first time point at ss_cold once the baseline holder was in
 optran 1 1 1 2u 10m 0
 op
 let v0 = v(vinr)

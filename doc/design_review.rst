@@ -91,7 +91,7 @@ The plan of the channel was reviewed before design work, the first cut was revie
      - A larger N overloads the slew of the CSA and of the CR-stage amplifier.
      - serious
      - Class-AB output stages in the CSA (about 25 uA quiescent) and in the CR-stage amplifier (about 4 uA quiescent, about 90 uA peaks).
-     - csa_step, sh_step and transfer at N of 80, both signs. csa_step 0.88 to 3.69 %, sh_step 2.12 to 3.14 % (signoff sim on 9e0b1b0), slopes of the two signs 0.95 % apart at tt.
+     - csa_step, sh_step and transfer at N of 80, both signs. csa_step 0.88 to 3.69 %, sh_step 2.12 to 3.14 % (.ci/run on 02fa898), slopes of the two signs 0.95 % apart at tt.
    * - R20
      - A noise voltage at IPZ is weighted by (Cz + C2)/N, 0.55 pF.
      - serious

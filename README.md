@@ -19,7 +19,7 @@ Every device is sg13_lv MOS, rppd, rhigh or cap_cmim from the IHP SG13G2 kit, an
 
 ## Results
 
-Figures of the schematic, with junction areas and estimated wire loads, from `signoff run signoff/warden-strip.toml` on a clean clone of commit a699ec2 (2026-12-23, 22 minutes on 8 cores for the rows, 4 minutes for the planted fault). That run failed shaper_stability at tt on an operating point. The next commit (9e0b1b0) changes only the sh_step deck's operating-point way, and sh_step then read 2.66 % at tt and 2.12 to 3.14 % at the other corners (signoff sim, schematic). The corners are the configuration's (tt, ss_hot, ss_cold, ff_cold, ff_hot). No block is drawn yet and no model is built, so no figure is extracted or from the model. Rows that miss are listed with their best figure in signoff/pending.
+Figures of the schematic, with junction areas and estimated wire loads, from `signoff run signoff/warden-strip.toml` on a clean clone of commit a699ec2 (2026-12-23, 22 minutes on 8 cores for the rows, 4 minutes for the planted fault). That run failed shaper_stability at tt on an operating point. The next commit (9e0b1b0) changes only the sh_step deck's operating-point way, and .ci/run on a clean clone of 02fa898 (2026-12-23, 24 minutes for the rows and 4 for the fault, SIGNOFF OPEN) read sh_step at 2.66 % at tt and 2.12 to 3.14 % at the other corners, and every other figure as below. The corners are the configuration's (tt, ss_hot, ss_cold, ff_cold, ff_hot). No block is drawn yet and no model is built, so no figure is extracted or from the model. Rows that miss are listed with their best figure in signoff/pending.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ Figures of the schematic, with junction areas and estimated wire loads, from `si
 | shortest peaking time of the code (us) | 1.0 or less | 0.769 | tt only | met |
 | longest peaking time of the code (us) | 2.2 or more | 4.56 | tt only | met |
 | CSA step overshoot (%) | 5 or less | 3.69 | 3.69 at tt | met |
-| shaper step overshoot (%) | 5 or less | 2.66 (9e0b1b0) | 3.14 at ss_cold (9e0b1b0) | met in signoff sim, not measured in the named run |
+| shaper step overshoot (%) | 5 or less | 2.66 | 3.14 at ss_cold | met (.ci/run on 02fa898) |
 | buffer step overshoot (%) | 5 or less | 1.43 | 8.97 at ff_cold | missed at ff_cold and ff_hot, pending |
 | start-up after a 10 us supply ramp (us) | 1000 or less | 181 | 219 at ss_hot | met |
 | model against the transistors (%) | 3 or less | | | no model yet, pending |
