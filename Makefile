@@ -3,7 +3,7 @@ CONFIG := signoff/warden-strip.toml
 
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all deps gmid function test signoff clean records buf-range gm-ratio leakage
+.PHONY: all deps gmid function test signoff clean records buf-range gm-ratio leakage crossings
 
 all: gmid
 
@@ -33,7 +33,7 @@ define record
 	for corner in $(3); do \
 	  echo "$$corner:" >> $$out.tmp; \
 	  if signoff sim $(CONFIG) $(1) --corner $$corner > build/$(1).$$corner.log 2>&1; then \
-	    grep -h -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/warden-strip.sim.$(1)/spec/$(1)/$$corner/*.log | sed 's/^/  /' >> $$out.tmp; \
+	    grep -h "^$(1) $$corner: " build/$(1).$$corner.log | sed 's/^[^:]*: //' | tr ',' '\n' | sed 's/^ */  /' >> $$out.tmp; \
 	  else status=1; head -n 1 build/$(1).$$corner.log >> $$out.tmp; fi; \
 	done; \
 	mv $$out.tmp $$out; cat $$out; exit $$status
@@ -49,6 +49,21 @@ leakage: gmid
 
 buf-range: gmid
 	$(call record,buf_range,buf-range,$(CORNERS))
+
+# each block's shortest bench and the held gain at the crossings, outside CI; one process a
+# bench, since runs of one bench share a run folder
+CROSSING_BENCHES := csa_step sh_step tpeak transfer buf_step settle tpcharge
+CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_bcs ff_wcs
+
+crossings: gmid
+	rm -rf build/crossings; mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  ( for corner in $(CROSSING_CORNERS); do \
+	      signoff sim crossings/warden-strip.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	    done ) & \
+	done; wait
+	$(PYTHON) crossings/report.py build/crossings $(CROSSING_BENCHES) > doc/crossings.rst.tmp; \
+	status=$$?; mv doc/crossings.rst.tmp doc/crossings.rst; tail -n 1 doc/crossings.rst; exit $$status
 
 clean:
 	rm -rf build

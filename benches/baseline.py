@@ -3,15 +3,11 @@
 A command bench rather than a deck, so that a mismatch sample whose operating point fails
 one way is run again another way (wstrip.session.OPERATING_POINTS).
 """
-from wstrip import bench, session
-
-HOLD_AT = 2e-6  # cycle start: HOLD rises 1.5 us later, the slot is read at 3.73 us
+from wstrip import session
 
 
 def run():
-    settings = session.corner()
-    channel = bench.Channel(vdd=settings["vdd"], code=16, cycles=[bench.Cycle(HOLD_AT, 0.0)])
-    session.figure("baseline", session.held_baseline(channel, settings))
+    session.figure("baseline", session.held_baseline(session.corner()))
 
 
 if __name__ == "__main__":

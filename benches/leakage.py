@@ -3,18 +3,15 @@
 Prints OUT less VREF 30 ns into the read slot for each leakage (baseline_0p1na, baseline_1na,
 baseline_10na, in mV).
 """
-from wstrip import bench, session
+from wstrip import session
 
-HOLD_AT = 2e-6
 LEAKAGES = {"baseline_0p1na": 0.1e-9, "baseline_1na": 1e-9, "baseline_10na": 10e-9}
 
 
 def run():
     settings = session.corner()
     for name, leakage in LEAKAGES.items():
-        channel = bench.Channel(vdd=settings["vdd"], code=16, cycles=[bench.Cycle(HOLD_AT, 0.0)],
-                                leakage=leakage)
-        session.figure(name, session.held_baseline(channel, settings))
+        session.figure(name, session.held_baseline(settings, leakage))
 
 
 if __name__ == "__main__":

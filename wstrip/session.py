@@ -13,6 +13,8 @@ TEST_PULSE_TIME = 2e-6
 TEST_PULSE_WIDTH = 10e-6
 TRIM_STOP = TEST_PULSE_TIME + 5.5e-6
 TRIM_CHARGE_CODE = 10
+# HOLD rises 1.5 us after the cycle starts, and the slot is read at 3.73 us
+BASELINE_CYCLE = 2e-6
 # Operating point: Newton, gmin and source stepping from the last solution, and when these
 # fail, 10 ms of transient in 5 us steps from the last iterate. The CSA's sink-gate filter
 # and reset hold nodes through idle diodes near 25 Gohm, so from a cold start the stepping
@@ -127,8 +129,10 @@ def trimmed_code():
     return code, tpeak, seen
 
 
-def held_baseline(channel, settings):
-    """OUT less VREF in mV, 30 ns into the read slot of the channel's first cycle."""
+def held_baseline(settings, leakage=bench.LEAKAGE, code=16):
+    """OUT less VREF in mV, 30 ns into the read slot of a cycle with no event, code untrimmed."""
+    channel = bench.Channel(vdd=settings["vdd"], code=code, leakage=leakage,
+                            cycles=[bench.Cycle(BASELINE_CYCLE, 0.0)])
     sim = Session(channel, settings)
     sim.load()
     read = channel.cycles[0].read_time
