@@ -57,7 +57,11 @@ xmpk vck pb VDD VDD sg13_lv_pmos w=5u l=0.5u
 xmnk vck vck VSS VSS sg13_lv_nmos w=0.6u l=0.6u  $ vck 0.55 V, sn3 0.19 V at tt
 
 * output stage
-* x is left floating with EN low: a pull-up here moved the held node by 40 mV at power-up
+* x is pulled to VDD with EN low, so the idle buffers on one bus have a defined operating point
+* (two of them left it floating and ngspice found none at ss, 1.32 V, -40 C). With the pairs'
+* drains at x, this pull-up moved the held node by 40 mV at power-up; the folding cascodes now
+* stand between them
+xmxu x eni VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xmo out_int x VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16  $ gm/ID 8 at 310 uA, 2.6 mS against 1.2 pF of bus
 xmoc out_int vcn sinkb VSS sg13_lv_nmos w=120u l=0.5u ng=20  $ cascode, 0.44 V of margin at tt
 * the sink has its own 46 uA diode. Fed from IBBUF (200 units on one 2 uA diode) the gate line
