@@ -11,18 +11,19 @@ class TrimError(RuntimeError):
 def predict(first, second, target):
     """Code whose peaking time is the target, from two (code, peaking time) points.
 
-    The code current is I_unit (N0 + code) and the peaking time goes as its inverse,
-    so 1/tpeak is a straight line in the code.
+    Each code step multiplies the code current by nearly the same ratio, so the log of
+    the peaking time is close to a straight line in the code.
     """
     (code_a, time_a), (code_b, time_b) = first, second
     if code_a == code_b:
         raise TrimError("two different codes are needed")
-    if min(time_a, time_b) <= 0:
-        raise TrimError("peaking times must be positive")
-    slope = (1 / time_b - 1 / time_a) / (code_b - code_a)
-    if slope <= 0:
+    values = (time_a, time_b, target)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in values):
+        raise TrimError("peaking times and target must be positive numbers")
+    slope = (math.log(time_b) - math.log(time_a)) / (code_b - code_a)
+    if slope >= 0:
         raise TrimError("peaking time does not fall as the code rises")
-    return code_a + (1 / target - 1 / time_a) / slope
+    return code_a + (math.log(target) - math.log(time_a)) / slope
 
 
 def search(measure, target, start=(8, 24), codes=CODES):
@@ -55,3 +56,14 @@ def search(measure, target, start=(8, 24), codes=CODES):
     else:
         raise TrimError("search did not settle")
     return code, seen[code], dict(sorted(seen.items()))
+
+
+def worst_deviation(times, reference):
+    """Largest distance of any peaking time from the reference, in % of the reference."""
+    values = list(times)
+    if not values:
+        raise TrimError("no peaking times")
+    for value in values + [reference]:
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise TrimError(f"{value!r} is not a peaking time")
+    return max(abs(value - reference) for value in values) / reference * 100
