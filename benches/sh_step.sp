@@ -50,12 +50,12 @@ cbus out 0 1p
 vsi stepi 0 pwl(0 0 30u 0 30.001u 0.1)
 rsi stepi shout 10meg
 
+* rsi loads shout with 54 nA toward ground, and from a cold start gmin stepping then failed at
+* ss_cold; this hint at the baseline lets the plain operating point converge at every corner
+.nodeset v(shout)={vdd/2}
+
 .options method=gear reltol=1e-4
 .control
-* operating point by gmin and source stepping, else 10 ms of transient in 2 us steps: the
-* transient alone failed at tt on IBSH with the final unit cell, and 5 us steps stopped at
-* the first time point at ss_cold once the baseline holder was in
-optran 1 1 1 2u 10m 0
 op
 let v0 = v(vinr)
 alterparam vinr0 = $&v0

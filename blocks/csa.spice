@@ -72,6 +72,11 @@ xcc z OUT cap_cmim w=40.8u l=40.8u
 * mf in weak inversion at 1 nA, 60 um2 of gate for 0.5 mV of threshold mismatch to its copies
 xcf IN OUT cap_cmim w=11.5u l=11.5u
 xmf IN vg OUT VSS sg13_lv_nmos w=6u l=10u
+* dc path for the operating point
+* mf alone holds IN and its current collapses exponentially away from the solution, so gmin
+* stepping failed at every corner; xmdc conducts only with OUT a threshold above IN, beyond the
+* signal's swing, and leaks 0.5 pA at ff_hot
+xmdc IN IN OUT VDD sg13_lv_pmos w=0.15u l=20u
 
 * pole-zero copies
 * every copy is xmf with its drain on IPZ, and every cz unit is xcf with its top plate on IPZ
@@ -274,6 +279,25 @@ xmncb vncd vncd VSS VSS sg13_lv_nmos w=0.22u l=8u
 * cascode gate low-pass, 2.7 kHz
 xrnc vncd vnc VSS rhigh w=0.5u l=2028u
 xcnc vnc VSS cap_cmim w=81.6u l=81.6u
+
+* power-on bypass
+* a few nA from pb charge xcpor, and while POR is high the sink-gate, vinr and cascode-gate
+* filters are shorted and the reset gate gets a second 0.1 uA, so that none of them sets the
+* start-up time
+xmpt T pb VDD VDD sg13_lv_pmos w=0.15u l=40u
+xcpor T VSS cap_cmim w=32u l=32u
+xmpi POR T VDD VDD sg13_lv_pmos w=0.5u l=2u
+xmni POR T VSS VSS sg13_lv_nmos w=0.5u l=2u
+xmpi2 PORB POR VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xmni2 PORB POR VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xsvn VR POR VINR VSS sg13_lv_nmos w=1u l=0.5u
+xsvp VR PORB VINR VDD sg13_lv_pmos w=1u l=0.5u
+xsfn IBCSA POR nbf VSS sg13_lv_nmos w=1u l=0.5u
+xsfp IBCSA PORB nbf VDD sg13_lv_pmos w=1u l=0.5u
+xscn vncd POR vnc VSS sg13_lv_nmos w=1u l=0.5u
+xscp vncd PORB vnc VDD sg13_lv_pmos w=1u l=0.5u
+xmgs GB PORB VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xmgb vg pb GB VDD sg13_lv_pmos w=0.15u l=3u
 
 * start-up
 * while the first stage is saturated low (IN below its level, x and fold2 near ground), h rises

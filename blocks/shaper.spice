@@ -197,6 +197,10 @@ xmnb NH NH VSS VSS sg13_lv_nmos w=1.25u l=4u
 xm1 D1 SENSE TH VSS sg13_lv_nmos w=4u l=8u
 xm2 X REF TH VSS sg13_lv_nmos w=4u l=8u
 xmt TH NH VSS VSS sg13_lv_nmos w=0.5u l=40u
+* while POR is high a second tail of about 13 times the first lets the loop acquire the
+* baseline before release; 40 times rang and left h far off at release
+xmtb TH NH TB VSS sg13_lv_nmos w=1.25u l=4u
+xmsb TB POR VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xml1 D1 D1 VDD VDD sg13_lv_pmos w=1u l=16u
 xml2 X D1 VDD VDD sg13_lv_pmos w=1u l=16u
 xm3 H X VDD VDD sg13_lv_pmos w=2u l=2u
@@ -215,4 +219,12 @@ xmh OUT H S VDD sg13_lv_pmos w=16u l=2u
 xrs VDD S VSS rhigh w=0.5u l=52u
 * fixed sink, so that offsets of either sign are held
 xmk OUT NF VSS VSS sg13_lv_nmos w=1u l=32u
+
+* power-on timer
+* a few nA from the fixed bias charge xcpor, so POR stays high for 290 to 690 us after the
+* bias comes up (ff_cold to ss_hot), which covers the csa's own start and the fast acquisition
+xmpt T PF VDD VDD sg13_lv_pmos w=0.15u l=40u
+xcpor T VSS cap_cmim w=64u l=64u
+xmpi POR T VDD VDD sg13_lv_pmos w=0.5u l=2u
+xmni POR T VSS VSS sg13_lv_nmos w=0.5u l=2u
 .ends shaper_holder

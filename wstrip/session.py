@@ -13,18 +13,17 @@ TEST_PULSE_TIME = 2e-6
 TEST_PULSE_WIDTH = 10e-6
 TRIM_STOP = TEST_PULSE_TIME + 5.5e-6
 TRIM_CHARGE_CODE = 10
-# Operating point: Newton, gmin and source stepping from the last solution, and when these
-# fail, 10 ms of transient in 5 us steps from the last iterate. The CSA's sink-gate filter
-# and reset hold nodes through idle diodes near 25 Gohm, so from a cold start the stepping
-# methods fail; ngspice's own fallback of 10 us leaves a point that drifts for microseconds,
-# while 10 ms lands within 0.15 mV of the held output (mismatch samples of the baseline, tt).
-# In some mismatch samples that transient fails at its first time point, and so does one from
-# rest, each in other samples: an analysis whose operating point fails is run again with the
-# next way, and fails only when every way has failed. A failed way leaves ngspice's state
-# behind, from which every later way failed at its first time point (a Cz slip at tt, code 18
-# after 17), so the circuit is reset, its parameters kept and the code set again, before the
-# next way.
-OPERATING_POINTS = ("optran 1 1 1 5u 10m 0", "optran 0 0 0 5u 10m 0", "optran 0 0 0 2u 10m 0")
+# Operating point: ngspice's own Newton, gmin and source stepping (its default optran), which
+# counts only if ngspice did not fall back to its transient. Every node of the channel has a DC
+# path, so this way holds at every corner and in the mismatch samples run so far; the transient
+# ways stay for cases not yet run (extraction), and a bench reports on stderr each analysis
+# that needed one.
+# A failed way leaves ngspice's state behind, from which every later way failed at its first
+# time point (a Cz slip at tt, code 18 after 17), so the circuit is reset, its parameters kept
+# and the code set again, before the next way.
+PLAIN_OPERATING_POINT = "optran 1 1 1 100n 10u 0"
+OPERATING_POINTS = (PLAIN_OPERATING_POINT, "optran 1 1 1 5u 10m 0", "optran 0 0 0 5u 10m 0",
+                    "optran 0 0 0 2u 10m 0")
 
 
 def corner():
@@ -74,11 +73,19 @@ class Session:
                 failures.append(f"{way}: {failure}")
                 self._restart()
                 continue
-            if any("transient op started" in line.lower() for line in lines) and not any(
+            transient = any("transient op started" in line.lower() for line in lines)
+            if transient and way == PLAIN_OPERATING_POINT:
+                failures.append(f"{way}: stepping failed and ngspice fell back to a transient")
+                self._restart()
+                continue
+            if transient and not any(
                     "transient op finished successfully" in line.lower() for line in lines):
                 failures.append(f"{way}: the transient operating point did not finish")
                 self._restart()
                 continue
+            if way != PLAIN_OPERATING_POINT:
+                print(f"operating point of '{text}' by '{way}' after: " + " | ".join(failures),
+                      file=sys.stderr, flush=True)
             return lines
         raise SimulationError(f"{text}: no operating point; " + " | ".join(failures))
 
