@@ -32,7 +32,9 @@ xcsa in csaout ipz vinr ibcsa vdd 0 csa
 xdac tc4 tc3 tc2 tc1 tc0 ibsh itc ifix vdd 0 tcdac
 * the shaper's reference input is taken from the csa's reference level, found by an operating
 * point first, and stepped by 1 mV through 1 kohm
-.param vinr0=0.75
+* the first guess follows the supply, because at 0.75 V the first operating point failed its
+* stepping at ff_cold
+.param vinr0={0.7*vdd}
 vinrb vinrs 0 pwl(0 {vinr0} 5u {vinr0} 5.001u {vinr0+1m})
 rinrb vinrs vinrsh 1k
 xsh ipz vinrsh vref itc ifix shout vdd 0 shaper

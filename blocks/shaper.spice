@@ -199,8 +199,11 @@ xm2 X REF TH VSS sg13_lv_nmos w=4u l=8u
 xmt TH NH VSS VSS sg13_lv_nmos w=0.5u l=40u
 * while POR is high a second tail of about 13 times the first lets the loop acquire the
 * baseline before release; 40 times rang and left h far off at release
-xmtb TH NH TB VSS sg13_lv_nmos w=1.25u l=4u
-xmsb TB POR VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+* the second tail is turned off by lifting its source to VDD, because at ff_hot NH sits 67 mV
+* above VSS and a switch to VSS alone leaked 1 to 3 nA into the 3 nA tail
+xmtb TH NH TS VSS sg13_lv_nmos w=1.25u l=4u
+xmsb TS POR VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xmpu TS POR VDD VDD sg13_lv_pmos w=0.15u l=1u
 xml1 D1 D1 VDD VDD sg13_lv_pmos w=1u l=16u
 xml2 X D1 VDD VDD sg13_lv_pmos w=1u l=16u
 xm3 H X VDD VDD sg13_lv_pmos w=2u l=2u
