@@ -56,7 +56,9 @@ rsi stepi shout 10meg
 * ss_cold; this hint at the baseline lets the plain operating point converge at every corner
 .nodeset v(shout)={vdd/2}
 
-.options method=gear reltol=1e-4
+* gmin stepping starts from scratch, because from the iterate of a failed first newton it failed
+* at tt, and the transient fallback left shout 0.27 v off its baseline
+.options method=gear reltol=1e-4 noopiter
 .control
 op
 let v0 = v(vinr)

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each design failure met while the channel was built, with its cause and its fix, first for
-the first cut and then for the second cut of the CSA and shaper. Unless another run is named, a figure is from the schematic at tt, in a run of the bench named
+the first cut, then for the second cut of the CSA and shaper, and then for the corner work on
+the trim, the buffer and the start-up. Unless another run is named, a figure is from the schematic at tt, in a run of the bench named
 beside it (signoff sim signoff/warden-strip.toml BENCH --corner tt) on the netlist of that
 time, which later changes may have moved. The figures of the present netlist are in the
 README's results.
@@ -409,3 +410,159 @@ Bottom of the input range at ss_cold
    holds the error within 0.9 mV over VREF +/-0.25 V at ss_cold. At ff_hot the buffer still reads
    3.5 mV low at VREF - 0.2 V and 6.7 mV low at VREF - 0.25 V, as before the change, which is a
    gain error of the loop and belongs to the buffer's corner work.
+
+===========
+Corner work
+===========
+
+The corner work gives the shaping-time current a temperature term and a nearly geometric code
+law, folds the output buffer's input pairs into a cascoded summing stage, and gives every node
+of the channel a DC path and the CSA and the baseline holder a power-up sequence. Figures below
+are from the schematic, in runs of ``signoff sim signoff/warden-strip.toml BENCH --corner CORNER``
+on the netlist of the commit named, unless the text names the sign-off run of the README's
+results.
+
+Shaping-time code
+-----------------
+
+Unit current
+   At a fixed current tau moved about 2.4 times between -40 and 85 C, because the unit pair's
+   gm follows I/T and the triode degeneration follows the mobility and Ib Rb, with Rb of rhigh,
+   whose resistance falls with temperature. The unit current now comes from a weak-inversion
+   PTAT generator (1:8 pair over an rhigh resistor), so Ib Rb follows absolute temperature at
+   every rhigh corner and the pair's gm moves little. A sink taken from IBSH holds a start node
+   low while the generator carries no current and turns a start device on, and the generator's
+   own copy turns it off once it runs. The trimmed codes at commit 8eea866 were 14 at tt, 26 at
+   ss_hot, 20 at ss_cold, 4 at ff_cold and 9 at ff_hot (tpeak). Most of the remaining spread is
+   rhigh's process corner in the unit current, which the trim takes up.
+
+Code law
+   With 5 fixed units and a binary code, one step was about 10 % at the cold corners' codes 4
+   and 5. The three low bits now add units on a fixed part of 25, TC3 multiplies the sum by
+   13/10 and TC4 by 23/14, so the code current is nearly geometric. At tt the current steps are
+   1.7 to 3.8 % and code 31 carries 2.6 times the current of code 0. The trim predicts the code
+   from log tpeak as a straight line in the code. At the crossing of ff MOS with wcs passives at
+   -40 C and 1.32 V, code 16 came out 0.2 % slower than code 15, because the TC4 ratio is about
+   1 % low there. That crossing is outside the ones that make crossings runs and is still open.
+
+Mirror drains in weak inversion
+   The first DAC of this law had 2 um units, plain switches and weak-inversion stage mirrors. Its
+   steps came out 15 % short, and at ss_cold the current moved 29 % between 1.08 and 1.32 V,
+   because the mirror drains followed VDD while their diodes did not. Units of 8 um length, fixed
+   parts behind switches that are held on, NMOS switches driven to a cascode level VC and stage
+   mirrors in moderate inversion bring the supply term to 6 %, most of it from the generator.
+
+Operating point after a code change
+   With the new DAC, tpeak failed at tt at code 14 right after code 24, and every
+   operating-point way failed on node IBSH. MIM capacitors on VC and on the start node fixed it.
+
+Output buffer
+-------------
+
+Slow tail at the top of the range
+   settle read 0.79 mV at ss_hot. With the PMOS pair cut off at the top of the range its mirror
+   diode carried 0.5 uA, the slot's kick moved it by 60 mV, and it recovered in about 11 ns.
+   Matched bleeds of 2 to 4 uA into both mirror diodes brought settle to 0.29 to 0.34 mV, but
+   they came from different references and their mismatch raised the error at VREF - 0.2 V at
+   ss_cold to 1.4 to 2.8 mV. Both input pairs now fold into a cascoded summing stage whose top
+   current keeps the mirror alive at every input level.
+
+Slow sink bias line
+   The output sink's 200 units hung on the 2 uA IBBUF diode, and the line took about 27 ns to
+   recover from the slot's kick. The sink now has its own 46 uA diode (settle at ss_hot then
+   read 0.08 mV).
+
+Bottom of the range at ff_hot
+   x sits at 0.9 V at ff_hot, where the PMOS pair's device at x left saturation, and at 0.46 V
+   at ss_hot, where the NMOS pair was at its edge at the top of the range. The output device's
+   source-gate voltage moves against VDD/2, so no single level of x serves both. The folded
+   stage takes both pairs' drains off x. buf_range at commit e27bbc4 reads 0.73 mV at worst over
+   VREF +/-0.25 V at ff_hot (was 6.7 mV) and 0.18 mV at ss_cold.
+
+Compensation
+   Above about 1.6 kohm the zero resistor puts its zero below the crossover, and the doublet
+   worsens both overshoot and settling (11.9 % at ff_cold and 1.14 mV at ss_cold with a 6 um
+   rppd). Larger tails for slew left the settling at ss_cold unchanged (0.385 against
+   0.389 mV), because there the PMOS pair alone carries the loop at the bottom of the range, and
+   they pushed the fold mirror into triode. The compensation is 1.3 kohm and 0.94 pF. buf_step at
+   commit e27bbc4 reads 0.63 to 0.93 % and settle 0.018 to 0.262 mV over the five corners. A
+   23 um capacitor gave 4.0 % at ff_cold, so the margin beyond the bcs corner is about 8 % of
+   capacitance.
+
+Idle buffers on one bus
+   At ss, 1.32 V and -40 C (a crossing) ngspice found no operating point for settle, where two
+   idle buffers share each bus, because x floated with EN low in both. A small PMOS now pulls x
+   to VDD while EN is low. With the pairs' drains at x such a pull-up had moved the held node by
+   40 mV at power-up, and the folding cascodes now stand between them (function read 15.11
+   mV/MIP at tt with it and 15.10 without it, commit 4c79532).
+
+Enable kick
+   The first cut's EN kick on the held node was +0.08 mV at +5 MIPs and -2.9 mV at -5 MIPs in a
+   diagnostic copy of the function bench, which raised its read gain by about 2 %. The folded
+   buffer's kick is +0.73 and +0.66 mV, so the read gain is about 1.5 % lower at every corner and
+   nearer the held gain.
+
+Operating points and start-up
+-----------------------------
+
+No DC operating point
+   ngspice's own operating point failed from a cold start, because Mf, the only DC path into IN,
+   carries 1 nA in weak inversion and its current collapses away from the solution (a diagnostic
+   copy with Mf replaced by 100 Mohm converged). A diode-connected PMOS of 0.15/20 um from the
+   CSA output to IN now conducts only when OUT is a threshold above IN, beyond the signal's
+   swing, and leaks 0.5 pA at ff_hot. A first NMOS version leaked 53 pA at ff_hot, 5 % of the
+   leakage. Every deck and command bench then found its operating point by ngspice's gmin
+   stepping at every corner (commit b99546d), and the transient ways of the session are kept only
+   as a fallback that a bench reports on stderr.
+
+IN above the supply at ss_cold
+   After the supply ramp at ss_cold, IN went to 2.5 V, because the reset gate charged its 30 pF
+   slowly and the leakage had nowhere to go, and VINR followed over about 400 us. A power-on timer
+   of about 100 us, charged from the CSA's bias, now shorts the sink-gate, VINR and cascode-gate
+   filters and doubles the reset-gate current while it runs. IN now peaks at 0.63 V and VINR
+   reaches 0.611 V by 50 us. With the VINR and cascode filters alone bypassed, the sink-gate node
+   took about 1 ms.
+
+Holder wind-up
+   The holder's PMOS filter capacitors pull H toward VDD at power-up, and the integrator slews
+   back at 0.15 mV/us, so the baseline was 45 mV off at 200 us at tt. A 40-times boost rang, a
+   degenerated boost pair overshot, a boost mirrored from NF was slower, a timer on NH spread from
+   225 to 800 us over the corners, and a stacked timer released early at ff. The holder now has a
+   second tail about 13 times the first while its own power-on timer (about 6 pF charged by a few
+   nA) runs, which acquires the baseline fast, and releases at 290 us (ff_cold) to 690 us
+   (ss_hot). The state is acquired quickly rather than clamped. In normal mode the second tail's
+   source is lifted to VDD and it leaks 1e-16 A, so the loop time constant of 214 us or more
+   stays. A 4 pF timer released at 195 us at ff_cold, during the fast loop's slew, and function
+   failed there as still drifting. A source or gate switch on the second tail leaked 1.1 to 5 nA
+   at ff_hot into the 3 nA tail.
+
+Start-up figure
+   startup is now the later of two times, when the CSA output drifts by less than 0.1 mV/us and
+   when SHOUT drifts by less than 0.01 mV/us over 20 us. The ramp runs start from a discharged
+   channel, because at 0 V supply the stepping failed at ss_cold and ff_cold. The holder's timer
+   spreads 2.4 times over process, because a 40 um device mirrors a 4 um diode, and no POR timer
+   has a discharge path, so only a power-up from 0 V is covered.
+
+sh_step's operating point
+   sh_step's stimulus source loads SHOUT through 10 Mohm toward 0 V with 54 nA, and from a cold
+   start gmin stepping failed at ss_cold. A nodeset of SHOUT at VDD/2 lets it converge at every
+   corner.
+
+Nodes that still need a transient start
+   None, in the benches that were run at every corner (function, csa_step, sh_step) and at tt
+   (enc, transfer, power and the mismatch samples of baseline and transfer). The function
+   bench's ramp takes no operating point at all.
+
+Peaking time against the test charge
+------------------------------------
+
+The trim measures the peaking time with a test charge of 5 MIPs (TPC 10). At TPC 26 (13 MIPs)
+the peaking time at commit 8eea866 was 1.78 us against 1.51 us at ss_cold, and 1.313 us on the
+falling edge at ss_hot, so tpeak_amplitude read 3.3 % at tt to 18.9 % at ss_cold against the
+row's 1 %. The old DAC gave the same 18.9 % at ss_cold, so the DAC is not the cause. In a
+diagnostic run at ss_cold (code 20, merged tree of commit 296d3ee) the CSA output peaked at 9.8
+mV a code step at TPC 2 and 0.18 us, but at 7.5 mV a code step and 0.25 us at TPC 26, and IPZ, the
+CR stage's virtual ground, moved by 16.8 mV at 0.2 us at TPC 26 against 4.1 mV at TPC 2. The
+front end (the CSA's output stage driving Cz and the CR-stage amplifier holding IPZ) leaves its
+small-signal shape at 13 MIPs, which delays the peak. No fix is made yet, and the row stays in
+signoff/pending.

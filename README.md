@@ -49,11 +49,11 @@ The ENC shares that the enc bench prints at tt are 173.9 e for the leakage and r
 
 | Block | File | Function |
 |---|---|---|
-| csa | blocks/csa.spice | PMOS-input folded cascode with a class-AB output, Cf of 0.2 pF, reset Mf, 80 pole-zero copies with Cz = 80 Cf, filtered VINR replica, start-up path |
-| shaper | blocks/shaper.spice | class-AB CR stage around a virtual ground (C2 of 28 pF, gm_d of 2 units), RC stage (gm_i of 5 units, gm_f of 1 unit, C_i of MIM in series with gate capacitance), one triode-degenerated unit transconductor, integrating baseline holder |
-| tcdac | blocks/tcdac.spice | shaping-time current, 5 fixed units plus the code |
+| csa | blocks/csa.spice | PMOS-input folded cascode with a class-AB output, Cf of 0.2 pF, reset Mf, 80 pole-zero copies with Cz = 80 Cf, filtered VINR replica, start-up path, power-on bypass of its filters, DC path into IN |
+| shaper | blocks/shaper.spice | class-AB CR stage around a virtual ground (C2 of 28 pF, gm_d of 2 units), RC stage (gm_i of 5 units, gm_f of 1 unit, C_i of MIM in series with gate capacitance), one triode-degenerated unit transconductor, integrating baseline holder with a fast power-on acquisition |
+| tcdac | blocks/tcdac.spice | shaping-time current: a PTAT unit over rhigh with its start-up from IBSH, 25 fixed units plus the three low bits, multiplied by 13/10 (TC3) and 23/14 (TC4) |
 | hold | blocks/hold.spice | transmission gate with half-size dummies onto a MIM capacitor |
-| outbuf | blocks/outbuf.spice | unity-gain buffer powered by EN, complementary input pairs, wide-swing cascode mirror, read switch closed by RD |
+| outbuf | blocks/outbuf.spice | unity-gain buffer powered by EN, complementary input pairs folded into a cascoded summing stage, read switch closed by RD |
 | injector | blocks/injector.spice | 5-bit current DAC steered by TP into Cinj, off while TPEN is low |
 | channel | blocks/channel.spice | wiring of the blocks and estimated wire loads (not a sign-off cell) |
 
@@ -74,7 +74,7 @@ The ENC shares that the enc bench prints at tt are 173.9 e for the leakage and r
 
 ## Trim
 
-The production trim is wstrip.trim. With the injector on at TPC 10, a test pulse is injected and the peaking time of the shaper output is measured at two codes. Because tau follows 1/(N0 + code), the code for 1.5 us is predicted from these two, and its neighbours are measured until the code nearest 1.5 us is bracketed. Every command bench runs this search in its own ngspice process before it measures.
+The production trim is wstrip.trim. With the injector on at TPC 10, a test pulse is injected and the peaking time of the shaper output is measured at two codes. Each code step multiplies the shaping current by nearly the same ratio (1.7 to 3.8 % at tt), and log tpeak is close to a straight line in the code. The code for 1.5 us is predicted from the two points, and its neighbours are measured until the code nearest 1.5 us is bracketed. Every command bench runs this search in its own ngspice process before it measures.
 
 ## Use
 
@@ -85,6 +85,7 @@ These commands set up a fresh machine and run the work. Each builds the gm/ID ta
 | `make function` | the function bench at typical: 10 us supply ramp, trim, start-up time and read gain |
 | `make test` | the pytest cases, then `signoff run` on every configuration in signoff/ |
 | `make records` | the design benches outside the sign-off (buffer input range, gm_i/gm_f over temperature and code, held baseline against leakage), written to doc/records/ |
+| `make crossings` | each block's shortest bench and the held gain at the four crossings of crossings/warden-strip.toml, written to doc/crossings.rst |
 
 CI runs .ci/run, which installs the Python packages in requirements.txt and then runs the same tests and sign-off.
 
@@ -99,5 +100,6 @@ The project needs these tools on PATH: ngspice (45), GNU make, Python 3.11 with 
 | wstrip/ | trim search, measurements, bench wiring and the ngspice session |
 | gmid/ | gm/ID table generator (tables go to build/) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
+| crossings/ | the crossings' configuration, which adds four corners to the channel's, and the writer of doc/crossings.rst |
 | tests/ | pytest cases, generated waveform cases (tests/cases/make_cases.py) and planted faults |
 | doc/ | design notes and the design review table |
