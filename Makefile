@@ -26,6 +26,7 @@ test: gmid
 	done
 
 # design benches outside the sign-off: each writes its figures, failures too, to doc/records/
+# the figures are read from the run folder's logs, because signoff's own line shortens a long list
 define record
 	mkdir -p build doc/records
 	out=doc/records/$(1).txt; status=0; \
@@ -33,7 +34,7 @@ define record
 	for corner in $(3); do \
 	  echo "$$corner:" >> $$out.tmp; \
 	  if signoff sim $(CONFIG) $(1) --corner $$corner > build/$(1).$$corner.log 2>&1; then \
-	    grep -h "^$(1) $$corner: " build/$(1).$$corner.log | sed 's/^[^:]*: //' | tr ',' '\n' | sed 's/^ */  /' >> $$out.tmp; \
+	    grep -h -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/warden-strip.sim.$(1)/spec/$(1)/$$corner/*.log | sed 's/^/  /' >> $$out.tmp; \
 	  else status=1; head -n 1 build/$(1).$$corner.log >> $$out.tmp; fi; \
 	done; \
 	mv $$out.tmp $$out; cat $$out; exit $$status
@@ -59,7 +60,7 @@ crossings: gmid
 	rm -rf build/crossings; mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  ( for corner in $(CROSSING_CORNERS); do \
-	      signoff sim crossings/warden-strip.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	      signoff sim crossings/warden-strip.toml $$bench --corner $$corner -j 1 --samples 0 > build/crossings/$$bench.$$corner.log 2>&1; \
 	    done ) & \
 	done; wait
 	$(PYTHON) crossings/report.py build/crossings $(CROSSING_BENCHES) > doc/crossings.rst.tmp; \

@@ -456,6 +456,16 @@ Operating point after a code change
    With the new DAC, tpeak failed at tt at code 14 right after code 24, and every
    operating-point way failed on node IBSH. MIM capacitors on VC and on the start node fixed it.
 
+Noise of the unit current
+   enc at tt rose from 359.1 e to 366.0 e with the PTAT generator, and its group of other
+   sources from 78.5 e to 106.4 e (signoff run of the working tree of commit 54e5830, the merged
+   corner work). Per-device .noise at code 14 puts about 70 e in quadrature on the generator and
+   the DAC's mirrors (xmg1 35.8 e, xmpg1 and xmpg2 33 e each, the rhigh 23 e), whose current
+   noise reaches the output through the cells' tails. A 6 Mohm and 10 pF low-pass on the DAC's
+   output gate line brought enc at tt to 358.9 e, but the first operating point at ss_cold then
+   failed at code 8, and with 2 Mohm at codes 19 to 21. The filter is left out and the noise
+   stays in the enc row's pending figures.
+
 Output buffer
 -------------
 
@@ -566,3 +576,19 @@ CR stage's virtual ground, moved by 16.8 mV at 0.2 us at TPC 26 against 4.1 mV a
 front end (the CSA's output stage driving Cz and the CR-stage amplifier holding IPZ) leaves its
 small-signal shape at 13 MIPs, which delays the peak. No fix is made yet, and the row stays in
 signoff/pending.
+
+Crossings
+---------
+
+make crossings ran each block's shortest bench and the held gain once at four corners that the
+locked ones leave out (doc/crossings.rst, working tree of commit 6c9d2b4). ss at 1.32 V and -40 C
+and ff at 1.08 V and 85 C keep their locked corners' passives, and ss with bcs passives and ff
+with wcs passives take the temperature and supply of the locked corner that already puts the gain
+at the window's nearer end. The stability rows, settling and the trimmed peaking time (codes 8 to
+18, 1.474 to 1.503 us) hold at all four. The held gain reads 16.70 mV/MIP with ss MOS and bcs
+passives and 13.45 mV/MIP with ff MOS and wcs passives, because there the oxide and the MIM move
+the same way, so the gate part of C_i no longer moves against C2's MIM. Linearity
+reads 5.92 % at ff, 1.08 V and 85 C, with the slopes of the two signs 10.8 % apart, and 3.25 %
+with ff MOS and wcs passives. tpeak_amplitude misses at all four, as at the locked corners. These
+misses are listed in signoff/pending, and no fix is made yet.
+

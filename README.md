@@ -19,31 +19,32 @@ Every device is sg13_lv MOS, rppd, rhigh or cap_cmim from the IHP SG13G2 kit, an
 
 ## Results
 
-Figures of the schematic, with junction areas and estimated wire loads, from `signoff run signoff/warden-strip.toml` on a clean clone of commit a699ec2 (2026-12-23, 22 minutes on 8 cores for the rows, 4 minutes for the planted fault). That run failed shaper_stability at tt on an operating point. The next commit (9e0b1b0) changes only the sh_step deck's operating-point way, and .ci/run on a clean clone of 02fa898 (2026-12-23, 24 minutes for the rows and 4 for the fault, SIGNOFF OPEN) read sh_step at 2.66 % at tt and 2.12 to 3.14 % at the other corners, and every other figure as below. The corners are the configuration's (tt, ss_hot, ss_cold, ff_cold, ff_hot). No block is drawn yet and no model is built, so no figure is extracted or from the model. Rows that miss are listed with their best figure in signoff/pending.
+Figures of the schematic, with junction areas and estimated wire loads, from `signoff run signoff/warden-strip.toml` in the working tree of commit 6c9d2b4 (2026-12-23, SIGNOFF OPEN, 13 minutes on 8 cores for the rows and 2 minutes for the planted fault). The corners are the configuration's (tt, ss_hot, ss_cold, ff_cold, ff_hot). No block is drawn yet and no model is built, so no figure is extracted or from the model. Rows that miss are listed with their best figure in signoff/pending.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function at typical (read gain, mV/MIP) | 13.5 to 16.5 | 15.34 | | met |
-| function at every corner (mV/MIP) | 13.5 to 16.5 | 15.34 | 14.56 at ss_hot, 15.89 at ff_cold | met |
-| held gain after trim (mV/MIP) | 13.5 to 16.5 | 14.94 | 14.22 at ss_hot, 15.87 at ff_cold | met |
-| ENC at 5 pF and 1 nA (e- rms) | 400 or less | 359.1 | 400.9 at ss_hot, 435.7 at ff_hot | missed at ss_hot and ff_hot, pending |
-| peaking time after trim (us) | 1.455 to 1.545 | 1.491 (code 10) | 1.480 at ff_hot, 1.519 at ff_cold | met |
-| nonlinearity over +/-13 MIPs (% of full scale) | 3 or less | 0.27 | 3.94 at ff_hot | missed at ff_hot, pending |
-| settling 30 ns into the slot (mV) | 0.4 or less | 0.052 | 0.79 at ss_hot | missed at ss_hot, pending |
-| baseline sigma, 30 mismatch samples (mV) | 10 or less | 2.77 | tt only | met |
-| power at typical (uW) | 500 or less | 314.4 | tt only | met |
-| shortest peaking time of the code (us) | 1.0 or less | 0.769 | tt only | met |
-| longest peaking time of the code (us) | 2.2 or more | 4.56 | tt only | met |
-| CSA step overshoot (%) | 5 or less | 3.69 | 3.69 at tt | met |
-| shaper step overshoot (%) | 5 or less | 2.66 | 3.14 at ss_cold | met (.ci/run on 02fa898) |
-| buffer step overshoot (%) | 5 or less | 1.43 | 8.97 at ff_cold | missed at ff_cold and ff_hot, pending |
-| start-up after a 10 us supply ramp (us) | 1000 or less | 181 | 219 at ss_hot | met |
+| function at typical (read gain, mV/MIP) | 13.5 to 16.5 | 14.99 | | met |
+| function at every corner (mV/MIP) | 13.5 to 16.5 | 14.99 | 14.30 at ss_hot, 15.90 at ff_cold | met |
+| held gain after trim (mV/MIP) | 13.5 to 16.5 | 14.98 | 14.19 at ss_hot, 16.02 at ff_cold | met |
+| ENC at 5 pF and 1 nA (e- rms) | 400 or less | 366.0 | 410.1 at ss_hot, 437.7 at ff_hot | missed at ss_hot and ff_hot, pending |
+| peaking time after trim (us) | 1.455 to 1.545 | 1.487 (code 14) | 1.508 at ss_cold | met |
+| nonlinearity over +/-13 MIPs (% of full scale) | 3 or less | 0.40 | 3.87 at ff_hot | missed at ff_hot, pending |
+| settling 30 ns into the slot (mV) | 0.4 or less | 0.055 | 0.264 at ss_cold | met |
+| baseline sigma, 30 mismatch samples (mV) | 10 or less | 4.91 | tt only | met |
+| power at typical (uW) | 500 or less | 327.1 | tt only | met |
+| shortest peaking time of the code (us) | 1.0 or less | 0.943 | tt only | met |
+| longest peaking time of the code (us) | 2.2 or more | 2.327 | tt only | met |
+| CSA step overshoot (%) | 5 or less | 3.68 | 3.68 at tt | met |
+| shaper step overshoot (%) | 5 or less | 2.16 | 2.81 at ff_hot | met |
+| buffer step overshoot (%) | 5 or less | 0.93 | 0.93 at tt | met |
+| start-up after a 10 us supply ramp, CSA and held baseline (us) | 1000 or less | 510 | 710 at ss_hot | met |
 | model against the transistors (%) | 3 or less | | | no model yet, pending |
-| held gain, 10 mismatch samples at tt (mV/MIP) | 13.5 to 16.5 | 14.64 to 15.23 | | met (project's own row) |
-| nonlinearity, 10 mismatch samples at tt (%) | 3 or less | 0.13 to 0.88 | | met (project's own row) |
-| test-pulse charge sigma/mean, 30 samples (stretch) | 0.02 or less | 0.0116 | tt only | met |
+| held gain, 10 mismatch samples at tt (mV/MIP) | 13.5 to 16.5 | 14.60 to 15.16 | | met (project's own row) |
+| nonlinearity, 10 mismatch samples at tt (%) | 3 or less | 0.09 to 1.10 | | met (project's own row) |
+| peaking time at test charges of 1 and 13 MIPs, both edges, against 5 MIPs (%) | 1 or less | 3.25 | 18.86 at ss_cold | missed at every corner, pending (project's own row) |
+| test-pulse charge sigma/mean, 30 samples (stretch) | 0.02 or less | 0.0117 | tt only | met |
 
-The ENC shares that the enc bench prints at tt are 173.9 e for the leakage and reset, 158.9 e for the input device, 94.9 e for the CSA bias, VINR replica and CR-stage amplifier, 178.6 e for gm_d, 161.2 e for gm_i and gm_f, and 78.5 e for the rest. The trim picks code 10 at tt, 17 at ss_hot, 4 at ss_cold, 5 at ff_cold and 18 at ff_hot. The planted fault (Cz of 60 in place of 80 units) fails function at typical, as it must.
+The ENC shares that the enc bench prints at tt are 173.5 e for the leakage and reset, 159.1 e for the input device, 95.0 e for the CSA bias, VINR replica and CR-stage amplifier, 178.5 e for gm_d, 161.1 e for gm_i and gm_f, and 106.4 e for the rest, of which about 70 e in quadrature come from the shaping-time current's generator and its mirrors. The trim picks code 14 at tt, 26 at ss_hot, 20 at ss_cold, 4 at ff_cold and 9 at ff_hot, and the steps to the neighbouring codes are 1.8 to 3.6 %. Start-up is the later of the CSA output and the held baseline (SHOUT) settling, and the baseline is the later one at every corner. The planted fault (Cz of 60 in place of 80 units) fails function at typical, as it must. The crossings of process, supply, temperature and passives are in doc/crossings.rst (make crossings, outside CI).
 
 ## Blocks
 
