@@ -574,8 +574,11 @@ diagnostic run at ss_cold (code 20, merged tree of commit 296d3ee) the CSA outpu
 mV a code step at TPC 2 and 0.18 us, but at 7.5 mV a code step and 0.25 us at TPC 26, and IPZ, the
 CR stage's virtual ground, moved by 16.8 mV at 0.2 us at TPC 26 against 4.1 mV at TPC 2. The
 front end (the CSA's output stage driving Cz and the CR-stage amplifier holding IPZ) leaves its
-small-signal shape at 13 MIPs, which delays the peak. No fix is made yet, and the row stays in
-signoff/pending.
+small-signal shape at 13 MIPs, which delays the peak. In a diagnostic copy with the CR-stage
+amplifier's tail current doubled, tpeak_amplitude at ss_cold still read 18.84 % (peaking times
+1.473, 1.500 and 1.773 us at TPC 2, 10 and 26, rising edge), so that amplifier's current is not
+the limit. A diagnostic copy with larger folding currents in the CSA lost its operating balance and
+gave no figure. No fix is made yet, and the row stays in signoff/pending.
 
 Crossings
 ---------
