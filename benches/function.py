@@ -1,6 +1,5 @@
 """Whole channel from a 10 us supply ramp: start-up, trim, then events of +5 and -5 MIPs read in their slots."""
 from wstrip import bench, measure, session
-from wstrip.ngspice import SimulationError
 
 RAMP = 10e-6
 WAITS = (800e-6, 950e-6)
@@ -21,11 +20,7 @@ def cycle_run(settings, code, wait):
     sim.load()
     # the ramp starts from a discharged channel, so the run takes no operating point; at 0 V
     # stepping failed at ss_cold and ff_cold
-    stop = channel.cycles[-1].t0 + bench.RD_FALL
-    sim.analysis(f"tran 10n {stop:g} 0 50n uic")
-    time = sim.ng.vector("time")
-    if time[-1] < stop * (1 - 1e-9):
-        raise SimulationError(f"transient stopped at {time[-1]:g} s of {stop:g} s")
+    time = sim.tran(10e-9, channel.cycles[-1].t0 + bench.RD_FALL, 50e-9, uic=True)
     return (channel, time, sim.ng.vector("v(xdut.csaout)"), sim.ng.vector("v(xdut.shout)"),
             sim.ng.vector("v(out)"))
 

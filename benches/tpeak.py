@@ -1,5 +1,5 @@
 """Trimmed peaking time through the whole CSA and shaper, and its spread with test charge and sign."""
-from wstrip import measure, session, trim
+from wstrip import bench, measure, session, trim
 
 CHARGE_CODES = (2, 10, 26)
 # TP stays high until the rising pulse's tail is under 0.1 % of its peak, so the falling
@@ -14,9 +14,8 @@ class ChargeSession(session.Session):
 
     def set_charge_code(self, charge_code):
         self.charge_code = charge_code
-        vdd = self.corner["vdd"]
-        for bit in range(5):
-            self.ng.command(f"alter vtpc{bit} dc={vdd if (charge_code >> bit) & 1 else 0}")
+        for line in bench.code_commands(charge_code, self.corner["vdd"], "tpc"):
+            self.ng.command(line)
 
     def _restart(self):
         super()._restart()

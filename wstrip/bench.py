@@ -112,6 +112,6 @@ class Channel:
         return out
 
 
-def code_commands(code, vdd):
-    """ngspice commands that set the shaping-time code pins."""
-    return [f"alter vtc{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(5)]
+def code_commands(code, vdd, pins="tc"):
+    """ngspice commands that set a 5-bit code: shaping time (tc) or test charge (tpc) pins."""
+    return [f"alter v{pins}{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(5)]

@@ -96,8 +96,10 @@ class Session:
         if self.code is not None:
             self.set_code(self.code)
 
-    def tran(self, step, stop, maximum=None):
-        self.analysis(f"tran {step:g} {stop:g}" + (f" 0 {maximum:g}" if maximum else ""))
+    def tran(self, step, stop, maximum=None, uic=False):
+        """Transient to stop; with uic it starts discharged and takes no operating point."""
+        self.analysis(f"tran {step:g} {stop:g}" + (f" 0 {maximum:g}" if maximum else "")
+                      + (" uic" if uic else ""))
         time = self.ng.vector("time")
         if time[-1] < stop * (1 - 1e-9):
             raise SimulationError(f"transient stopped at {time[-1]:g} s of {stop:g} s")

@@ -8,6 +8,10 @@ class TrimError(RuntimeError):
     pass
 
 
+def is_peaking_time(value):
+    return isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
 def predict(first, second, target):
     """Code whose peaking time is the target, from two (code, peaking time) points.
 
@@ -18,7 +22,7 @@ def predict(first, second, target):
     if code_a == code_b:
         raise TrimError("two different codes are needed")
     values = (time_a, time_b, target)
-    if not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in values):
+    if not all(is_peaking_time(value) for value in values):
         raise TrimError("peaking times and target must be positive numbers")
     slope = (math.log(time_b) - math.log(time_a)) / (code_b - code_a)
     if slope >= 0:
@@ -39,7 +43,7 @@ def search(measure, target, start=(8, 24), codes=CODES):
     def timed(code):
         if code not in seen:
             value = measure(code)
-            if not (isinstance(value, float) or isinstance(value, int)) or not math.isfinite(value) or value <= 0:
+            if not is_peaking_time(value):
                 raise TrimError(f"code {code}: no peaking time")
             seen[code] = float(value)
         return seen[code]
@@ -64,6 +68,6 @@ def worst_deviation(times, reference):
     if not values:
         raise TrimError("no peaking times")
     for value in values + [reference]:
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not is_peaking_time(value):
             raise TrimError(f"{value!r} is not a peaking time")
     return max(abs(value - reference) for value in values) / reference * 100
