@@ -572,13 +572,60 @@ falling edge at ss_hot, so tpeak_amplitude read 3.3 % at tt to 18.9 % at ss_cold
 row's 1 %. The old DAC gave the same 18.9 % at ss_cold, so the DAC is not the cause. In a
 diagnostic run at ss_cold (code 20, merged tree of commit 296d3ee) the CSA output peaked at 9.8
 mV a code step at TPC 2 and 0.18 us, but at 7.5 mV a code step and 0.25 us at TPC 26, and IPZ, the
-CR stage's virtual ground, moved by 16.8 mV at 0.2 us at TPC 26 against 4.1 mV at TPC 2. The
-front end (the CSA's output stage driving Cz and the CR-stage amplifier holding IPZ) leaves its
-small-signal shape at 13 MIPs, which delays the peak. In a diagnostic copy with the CR-stage
-amplifier's tail current doubled, tpeak_amplitude at ss_cold still read 18.84 % (peaking times
-1.473, 1.500 and 1.773 us at TPC 2, 10 and 26, rising edge), so that amplifier's current is not
-the limit. A diagnostic copy with larger folding currents in the CSA lost its operating balance and
-gave no figure. No fix is made yet, and the row stays in signoff/pending.
+CR stage's virtual ground, moved by 16.8 mV at 0.2 us at TPC 26 against 4.1 mV at TPC 2. In a
+diagnostic copy with the CR-stage amplifier's tail current doubled, tpeak_amplitude at ss_cold
+still read 18.84 % (peaking times 1.473, 1.500 and 1.773 us at TPC 2, 10 and 26, rising edge), so
+that amplifier's current is not the limit. A diagnostic copy with larger folding currents in the
+CSA lost its operating balance and gave no figure.
+
+Where the peak moves
+   Waveforms of the netlist of commit 82c7015 at ss_cold, code 20, divided by the test charge
+   code, show that the tracking pole-zero cancellation holds: from 0.6 us on, V1 (the CR stage's
+   output) has the same shape at TPC 2, 10 and 26 within 1 to 2 %, although the CSA output decays
+   several times faster at TPC 26 (R1's reset). Two things differ. V1 rises later at TPC 26 (peak
+   at 0.33 us against 0.18 us), because the CSA's output and the CR stage slew into Cz and C2. And
+   the RC stage is slower at 13 MIPs: V1 reaches 158 mV and SHOUT 241 mV, beyond the 130 mV over
+   which the unit cell was made linear (R4), and a unit steers its whole tail current at an input
+   near I_tail / gm. gm_f, whose input is SHOUT itself, and gm_i, whose input is V1, lose gm near
+   the peak, tau_RC grows and the flat top of the CR-RC peak moves late.
+   At ss_hot the falling edge peaks early (1.313 us against 1.461 us): SHOUT goes down to 0.33 V
+   at 1.08 V, where the cells of the RC stage run out of drain room; in a diagnostic run with VREF
+   60 mV higher the row at ss_hot read 9.05 % instead of 12.77 %. Drain room is not the whole
+   cause: at the crossing with ff MOS and wcs passives, 1.32 V and 85 C, the falling edge also
+   peaks early (1.274 against 1.493 us), and the hot case is not analysed further. The unit's range at a fixed gm
+   grows only with its tail current, and the cell's white noise power grows with the same current,
+   so a range that keeps gm_f within about 2 % at 240 mV (three times the present one) costs the
+   noise that the enc row already lacks at ss_hot and ff_hot.
+
+Attempt 1, gm_f fed with half of SHOUT
+   Two units in series between SHOUT and VREF, each with its output on its own inverting input,
+   hold a node at the midpoint, and gm_f is two units driven from that node, so each of the four
+   cells sees half of SHOUT and gm_f still tracks the code. On the netlist of 82c7015 at the
+   trimmed codes: tpeak_amplitude 18.86 to 8.21 % at ss_cold, 3.25 to 1.64 % at tt and 7.60 to 3.76
+   % at ff_cold, but 12.77 to 14.19 % at ss_hot and 5.00 to 6.18 % at ff_hot, where the early
+   falling edge had been partly offset by gm_f's compression. ENC rose from 365.4 to 377.4 e at tt
+   and from 409.4 to 422.9 e at ss_hot (a diagnostic .noise run with the enc bench's circuit and
+   code, which reads 365.4 e for the unchanged netlist at tt), the operating point at ss_hot needed a
+   transient start, and with an ideal divider instead of the two cells ss_cold read 9.5 %. Not
+   kept: it worsens the worst corner's ENC and the hot corners' row.
+
+Attempt 2, V1 halved
+   C2, gm_d and gm_i doubled (58 pF, 4 and 10 units), so V1 halves while tau and the held gain
+   stay. tpeak_amplitude at ss_cold went from 18.86 to 14.5 % (peaks 1.420, 1.424 and 1.630 us),
+   and at tt from 3.25 to 1.92 %, but ENC at tt rose from 365.4 to 448.4 e, because gm_d's noise
+   current doubles in power against the same signal current. Together with attempt 1 ngspice
+   found no operating point at ss_cold. Not kept.
+
+Attempt 3, drain room of the RC stage
+   The unit's pair at l = 8 um instead of 4 um, so its larger Vgs lowers the source nodes and gives
+   gm_i's output device room at SHOUT's low end. At the unchanged codes the row read 14.18 % at
+   ss_hot (falling edge still 1.378 against 1.520 us), 16.14 % at ss_cold and 2.79 % at tt, and the
+   peaking times moved to about 1.6 us. Not kept.
+
+The row stays in signoff/pending with the figures of the README's results, 3.25 % at tt to 18.86
+% at ss_cold, as out of reach at the present noise budget after the three attempts above. All
+figures in this section are from the schematic, in diagnostic copies of the blocks run through
+the tpeak bench's own test-charge routine at one corner each.
 
 Crossings
 ---------

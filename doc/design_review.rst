@@ -16,7 +16,7 @@ The plan of the channel was reviewed before design work, the first cut was revie
      - The leakage-biased MOS reset is exponential over the signal swing. A +13 MIP step collapses the CSA output within 0.3 us and a -13 MIP step cuts the reset off, so held values spread from 5 to 17 mV/MIP.
      - blocking
      - Tracking pole-zero cancellation in the CSA. N copies of the reset device on its gate and Cz of N Cf units run from the CSA output into the shaper's virtual-ground input, which is held at the input's DC level (VINR), so the shaper receives exactly -N times the detector current (N is 80 in the second cut).
-     - transfer (both polarities, slope mismatch printed), function, tpeak with the row tpeak_amplitude. At tt the nonlinearity is 0.40 % with the slopes of the two signs 1.41 % apart (not yet within the 1 % that the finding asks). tpeak_amplitude reads 3.25 % at tt and 18.86 % at ss_cold (pending).
+     - transfer (both polarities, slope mismatch printed), function, tpeak with the row tpeak_amplitude. At tt the nonlinearity is 0.40 % with the slopes of the two signs 1.41 % apart (not yet within the 1 % that the finding asks). tpeak_amplitude reads 3.25 % at tt and 18.86 % at ss_cold (pending: the unit cells' linear range and SHOUT's drain room at 13 MIPs, out of reach at the present noise budget after three attempts recorded in the design notes).
    * - R2
      - Q/Cf alone spends the whole gain window over the MIM corner.
      - blocking
