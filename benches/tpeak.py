@@ -1,11 +1,10 @@
 """Trimmed peaking time through the whole CSA and shaper, and its spread with test charge and sign."""
-from wstrip import bench, measure, session, trim
+from wstrip import bench, session, trim
 
 CHARGE_CODES = (2, 10, 26)
 # TP stays high until the rising pulse's tail is under 0.1 % of its peak, so the falling
 # pulse starts from a flat baseline
 PULSE_WIDTH = 15e-6
-BASELINE_WINDOW = 0.5e-6
 
 
 class ChargeSession(session.Session):
@@ -32,10 +31,8 @@ def both_edges(sim, charge_code):
     shout = sim.ng.vector("v(xdut.shout)")
 
     before = time < fall
-    base = measure.baseline(time, shout, rise - BASELINE_WINDOW, rise)
-    rising = measure.peak(time[before], shout[before], rise, base=base)[0]
-    base = measure.baseline(time, shout, fall - BASELINE_WINDOW, fall)
-    falling = measure.peak(time, shout, fall, polarity=-1, base=base)[0]
+    rising = session.pulse_peak(time[before], shout[before], rise)
+    falling = session.pulse_peak(time, shout, fall, polarity=-1)
     return rising, falling
 
 

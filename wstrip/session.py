@@ -114,13 +114,17 @@ class Session:
         """Peaking time of the shaper output after a rising test pulse, at this code."""
         self.set_code(code)
         time = self.tran(5e-9, stop, 20e-9)
-        shout = self.ng.vector("v(xdut.shout)")
-        base = measure.baseline(time, shout, TEST_PULSE_TIME - 0.5e-6, TEST_PULSE_TIME)
-        return measure.peak(time, shout, TEST_PULSE_TIME, base=base)[0]
+        return pulse_peak(time, self.ng.vector("v(xdut.shout)"), TEST_PULSE_TIME)
 
     def trim(self):
         """Production trim: test pulses through the injector, code nearest 1.5 us."""
         return trim.search(self.peaking_time, TRIM_TARGET)
+
+
+def pulse_peak(time, shout, edge, polarity=1):
+    """Peak time of the shaper output after a TP edge, above its mean over the 0.5 us before."""
+    base = measure.baseline(time, shout, edge - 0.5e-6, edge)
+    return measure.peak(time, shout, edge, polarity=polarity, base=base)[0]
 
 
 def trim_channel(vdd, width=TEST_PULSE_WIDTH):
