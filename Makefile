@@ -3,9 +3,11 @@ CONFIG := signoff/warden-strip.toml
 
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all deps gmid function test signoff clean records buf-range gm-ratio leakage crossings
+.PHONY: all deps gmid function test signoff clean records buf-range gm-ratio leakage crossings layout extracted layout-png
 
-all: gmid
+DRAWN := csa shaper tcdac hold outbuf
+
+all: gmid extracted
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -18,7 +20,28 @@ gmid: deps
 function: gmid
 	signoff sim $(CONFIG) function --corner tt
 
-test: gmid
+# drawn blocks
+# KLayout in a new HOME wants its own folder before parallel runs start
+layout:
+	mkdir -p $(HOME)/.klayout
+	$(MAKE) -j 3 $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py layout/rows.py layout/pcell.py
+	$(PYTHON) layout/$*.py
+
+# the channel and the stability rows simulate the reduced netlists
+extracted: layout
+	for cell in $(DRAWN); do \
+	  signoff extract layout/extract.toml -D cell=$$cell $$cell || exit $$?; \
+	  $(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit $$?; \
+	done
+
+layout-png: layout
+	for cell in $(DRAWN); do \
+	  klayout -zz -r layout/png.py -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png || exit $$?; \
+	done
+
+test: gmid extracted
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -14,12 +14,14 @@ BOLTZMANN = 1.380649e-23
 EVENT = 2e-6
 
 
-def shares(sim, plot):
+def shares(sim, plot, settings):
     """Squared output noise of each budget group from the integrated plot."""
     names = {name for name in sim.ng.names(plot) if name.startswith(noise.PREFIX)}
     contributions = {name: float(sim.ng.vector(f"{plot}.{name}")[0]) for name in names}
     total = float(sim.ng.vector(f"{plot}.onoise_total")[0])
-    return noise.budget(contributions, total), total
+    with open(settings["netlist"]) as netlist:
+        extracted = noise.extracted_groups(netlist.read())
+    return noise.budget(contributions, total, extracted), total
 
 
 def run():
@@ -46,7 +48,7 @@ def run():
     frequency = sim.ng.vector(f"{spectrum}.frequency")
     density = np.sqrt(np.abs(sim.ng.vector(f"{spectrum}.onoise_spectrum")))
     rms = measure.rms_noise(frequency, density)
-    power, total = shares(sim, integrated)
+    power, total = shares(sim, integrated, settings)
     if abs(math.sqrt(total) / rms - 1) > noise.AGREEMENT:
         raise SimulationError(f"ngspice integrates {math.sqrt(total):g} V rms, the spectrum {rms:g} V rms")
 

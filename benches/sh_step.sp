@@ -56,10 +56,12 @@ rsi stepi shout 10meg
 * ss_cold; this hint at the baseline lets the plain operating point converge at every corner
 .nodeset v(shout)={vdd/2}
 
-* gmin stepping starts from scratch, because from the iterate of a failed first newton it failed
-* at tt, and the transient fallback left shout 0.27 v off its baseline
-.options method=gear reltol=1e-4 noopiter
+* newton, then gmin and source stepping, then a 3 ms transient, three times the start-up
+* limit: with the extracted shaper stepping failed at ss_cold, and ngspice's own short
+* transient left the csa output at the rail
+.options method=gear reltol=1e-4
 .control
+optran 0 1 1 1u 3m 0
 op
 let v0 = v(vinr)
 alterparam vinr0 = $&v0

@@ -37,7 +37,10 @@ xrb0 sb0 VSS VSS rppd w=0.5u l=78u
 * 1 pF on the reference, so a transient operating point does not stall on its first edge
 xcib IBCSA VSS cap_cmim w=25.8u l=25.8u
 xrf IBCSA nbf VSS rhigh w=0.5u l=2028u
-xcf1 nbf VSS cap_cmim w=115u l=115u
+xcf1a nbf VSS cap_cmim w=57.5u l=57.5u
+xcf1b nbf VSS cap_cmim w=57.5u l=57.5u
+xcf1c nbf VSS cap_cmim w=57.5u l=57.5u
+xcf1d nbf VSS cap_cmim w=57.5u l=57.5u
 
 * folding sink and branch into the mirror, 150 uA less 10 uA
 xms1 fold nbf s1 VSS sg13_lv_nmos w=1u l=2u m=30
@@ -65,7 +68,9 @@ xcab x xn cap_cmim w=36.5u l=36.5u
 xrab nbo xn VSS rhigh w=0.5u l=676u
 xmnb nbo nbo VSS VSS sg13_lv_nmos w=1u l=0.5u
 xmpnb nbo pb VDD VDD sg13_lv_pmos w=0.85u l=2u
-xrz x z VSS rppd w=1u l=15u
+* xrz is 20 um, not 15, because the drawn block's wiring on x, xn and OUT raised the
+* overshoot at tt from 3.7 % to 5.3 %
+xrz x z VSS rppd w=1u l=20u
 xcc z OUT cap_cmim w=40.8u l=40.8u
 
 * feedback and reset
@@ -252,7 +257,10 @@ xmrc VR vncd rf VSS sg13_lv_nmos w=0.25u l=1u
 xmpv VR pb VDD VDD sg13_lv_pmos w=0.25u l=2u
 xcvr1 VR VSS cap_cmim w=25.8u l=25.8u
 xrvr VR VINR VSS rhigh w=0.5u l=2028u
-xcvr2 VINR VSS cap_cmim w=81.6u l=81.6u
+xcvr2a VINR VSS cap_cmim w=40.8u l=40.8u
+xcvr2b VINR VSS cap_cmim w=40.8u l=40.8u
+xcvr2c VINR VSS cap_cmim w=40.8u l=40.8u
+xcvr2d VINR VSS cap_cmim w=40.8u l=40.8u
 
 * reset gate
 * xmrd copies the input finger's density, so node s and OUT sit about 0.1 V below IN
@@ -278,7 +286,10 @@ xmpnc vncd pb VDD VDD sg13_lv_pmos w=1.25u l=2u
 xmncb vncd vncd VSS VSS sg13_lv_nmos w=0.22u l=8u
 * cascode gate low-pass, 2.7 kHz
 xrnc vncd vnc VSS rhigh w=0.5u l=2028u
-xcnc vnc VSS cap_cmim w=81.6u l=81.6u
+xcnc_a vnc VSS cap_cmim w=40.8u l=40.8u
+xcnc_b vnc VSS cap_cmim w=40.8u l=40.8u
+xcnc_c vnc VSS cap_cmim w=40.8u l=40.8u
+xcnc_d vnc VSS cap_cmim w=40.8u l=40.8u
 
 * power-on bypass
 * a few nA from pb charge xcpor, and while POR is high the sink-gate, vinr and cascode-gate
@@ -307,15 +318,4 @@ xmx h x VSS VSS sg13_lv_nmos w=2u l=0.5u
 xmph h pb VDD VDD sg13_lv_pmos w=0.25u l=2u
 xmhs hs pb VDD VDD sg13_lv_pmos w=1u l=2u
 xmhi hs h IN VSS sg13_lv_nmos w=0.5u l=2u
-
-* estimated wire load
-xcw_out OUT VSS cparasitic c=60f
-xcw_ipz IPZ VSS cparasitic c=40f
-xcw_vg vg VSS cparasitic c=40f
-xcw_in IN VSS cparasitic c=5f
-xcw_fold fold VSS cparasitic c=10f
-xcw_fold2 fold2 VSS cparasitic c=2f
-xcw_x x VSS cparasitic c=3f
-xcw_d1 d1 VSS cparasitic c=3f
-xcw_xn xn VSS cparasitic c=3f
 .ends csa

@@ -40,9 +40,4 @@ xdp VH hdb VH VDD sg13_lv_pmos w=2u l=0.13u
 
 * hold capacitor, 2.1 pF
 xch VH VSS cap_cmim w=37.5u l=37.5u
-
-* estimated wire load
-xcw_vh VH VSS cparasitic c=10f
-xcw_tr tr VSS cparasitic c=2f
-xcw_trb trb VSS cparasitic c=2f
 .ends

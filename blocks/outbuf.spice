@@ -81,16 +81,4 @@ xcc zc out_int cap_cmim w=25u l=25u
 * l=0.3u for its lower threshold, 330 ohm at 1.08 V and -40 C in mid range
 xsn out_int rdi OUT VSS sg13_lv_nmos w=30u l=0.3u ng=6
 xsp out_int rdb OUT VDD sg13_lv_pmos w=40u l=0.3u ng=8
-
-* estimated wire load
-xcw_x x VSS cparasitic c=5f
-xcw_o out_int VSS cparasitic c=10f
-xcw_b OUT VSS cparasitic c=5f
-xcw_t tailn VSS cparasitic c=2f
-xcw_p tailp VSS cparasitic c=2f
-xcw_s1 sp1 VSS cparasitic c=2f
-xcw_s2 sp2 VSS cparasitic c=2f
-xcw_s3 sn3 VSS cparasitic c=2f
-xcw_s4 sn4 VSS cparasitic c=2f
-xcw_d dp3 VSS cparasitic c=3f
 .ends

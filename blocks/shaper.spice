@@ -113,12 +113,6 @@ xcig25 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
 xcig26 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
 xcig27 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
 xcig28 VSS CX VSS VSS sg13_lv_nmos w=10u l=7u
-
-* estimated wire load
-xcw_v1 V1 VSS cparasitic c=50f
-xcw_ipz IPZ VSS cparasitic c=30f
-xcw_out SHOUT VSS cparasitic c=50f
-xcw_x CX VSS cparasitic c=60f
 .ends shaper
 
 .subckt shaper_bias ITC IFIX NB NF VDD VSS
@@ -208,8 +202,11 @@ xml1 D1 D1 VDD VDD sg13_lv_pmos w=1u l=16u
 xml2 X D1 VDD VDD sg13_lv_pmos w=1u l=16u
 xm3 H X VDD VDD sg13_lv_pmos w=2u l=2u
 xm4 H NH VSS VSS sg13_lv_nmos w=1.25u l=4u
-xch1 H X cap_cmim w=81.6u l=81.6u
-xch2 H X cap_cmim w=81.6u l=81.6u
+* two 81.6 um plates drawn as four units of the same area
+xch1 H X cap_cmim w=57.7u l=57.7u
+xch2 H X cap_cmim w=57.7u l=57.7u
+xch3 H X cap_cmim w=57.7u l=57.7u
+xch4 H X cap_cmim w=57.7u l=57.7u
 
 * h filter: the integrator's own noise reached ipz through xmh in the shaping band (90 e at tt)
 xmcf1 VDD H VDD VDD sg13_lv_pmos w=40u l=10u ng=4

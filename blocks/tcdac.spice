@@ -64,16 +64,6 @@ xmb_fix DB NB VSS VSS sg13_lv_nmos w=1u l=8u m=14
 xsb_fix ITC VC DB VSS sg13_lv_nmos w=2u l=0.5u m=14
 xmb4 D4 NB VSS VSS sg13_lv_nmos w=1u l=8u m=9
 xsb4 ITC S4 D4 VSS sg13_lv_nmos w=2u l=0.5u m=9
-
-* estimated wire load
-xcw_itc ITC VSS cparasitic c=20f
-xcw_ref IBSH VSS cparasitic c=10f
-xcw_ng NG VSS cparasitic c=10f
-xcw_pg PG VSS cparasitic c=10f
-xcw_pa PA VSS cparasitic c=10f
-xcw_nb NB VSS cparasitic c=10f
-xcw_vc VC VSS cparasitic c=10f
-xcw_x X VSS cparasitic c=5f
 .ends tcdac
 
 .subckt tcdac_buffer A Y YN HIGH VDD VSS

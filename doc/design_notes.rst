@@ -642,3 +642,85 @@ reads 5.92 % at ff, 1.08 V and 85 C, with the slopes of the two signs 10.8 % apa
 with ff MOS and wcs passives. tpeak_amplitude misses at all four, as at the locked corners. These
 misses are listed in signoff/pending, and no fix is made yet.
 
+
+======
+Layout
+======
+
+Every block of the channel but the injector is drawn by a gdstk script in layout/, which places
+device cells exported one at a time from the kit's PCells through KLayout (layout/pcell.py,
+layout/kit.py) and draws the wires. The hold, the output buffer and the shaping-time DAC share
+one row floorplan (layout/rows.py). Magic's extraction (``signoff extract``) is reduced by
+layout/reduce.py before the channel's long transients: couplings under 0.5 fF become loads to
+ground on both of their nets, and the capacitance of each resistor body, which Magic leaves as an
+unconnected piece tied to 0 by 1e15 ohm, is shared between the resistor's two ends. Every
+capacitance of the extraction is kept. The fingers that Magic writes as separate transistors
+are joined into one multi-finger device with their summed width and junctions, as the
+schematics draw them, which takes the five blocks from 1266 transistors to 509. Unless another run is named, figures in this section are
+from ``signoff sim signoff/csa.toml csa_step`` or ``signoff sim signoff/shaper.toml sh_step`` on
+the reduced extraction of the working tree of the day.
+
+Drawing
+-------
+
+Off-grid shapes
+   The first drawings of the CSA and the shaper failed the 5 nm grid rule on every layer, because
+   rows followed the devices' heights and kit.resistor rounded each folded segment to 1 nm.
+   Rows, channels and terminals are now snapped, and a folded resistor's segment is rounded to
+   5 nm, which keeps its total length within 0.02 %.
+
+NBL.a at the NWell ties
+   An ntap1 of w = 1 um and l = 0.78 um draws nBuLay narrower than 1 um, and an NWell wider than
+   3 um grows nBuLay 1 um inside its edge, which left slivers beside the tap's own. The ties are
+   1 um by 1 um, and PMOS rows keep 1.3 um of NWell around their devices.
+
+Latch-up spacing
+   With taps at the row ends only, active area lay more than 20 um from a tie (LU.a, LU.b) in
+   the long rows of 8 um devices and beside the 32 um tall loads of the gm units. Every row now
+   sits on a full-length ptap1 or ntap1 strip, and tall PMOS devices have full-height ntap1
+   strips beside them.
+
+Narrow fingers
+   For devices of 0.15 to 0.22 um width, kit.Mos laid the gate strap within 0.15 um of the
+   drain's via pad (M1.b) and left the drain's Metal1 under its minimum area (M1.d). The block
+   scripts contact such gates on a poly head above the diffusion and take the drain out at the
+   side.
+
+Metal3 notch
+   A 0.2 um riser between two via pads less than a pitch apart left a 0.11 um notch in the hold
+   (M3.b). Short risers are drawn at the full pad width.
+
+IN against OUT in the CSA
+   The first extraction put 18.5 fF between IN and OUT, about 9 % of Cf, because xmdc's OUT
+   track ran beside the IN track along the input row and the IN wire passed close to the Mf
+   array's risers. With the track order changed, the IN wire moved and 7.6 um gaps in the Cf
+   array, it is 7.5 fF, of which about 3.5 fF is Cf's own plate fringe that every Cz unit also
+   has.
+
+MIM units and the operating point
+   A MIM over 75 um a side exceeds the PCell's maximum area, so the CSA's sink-gate, VINR and
+   cascode-gate filter capacitors and the holder's capacitor are drawn as four equal units. With
+   the holder's capacitor in four units, ngspice's gmin and source stepping failed at codes 20
+   and 24 at tt and the channel benches fell back to a transient. The session now runs the plain
+   Newton first, which converged at all 32 codes at tt.
+
+Loop nodes of the CSA
+   On the first drawn CSA, csa_stability read 5.58 % at tt, 5.04 % at ff_cold and 5.16 % at
+   ff_hot (signoff run signoff/csa.toml), against 3.68 % on the schematic with its estimated
+   wire loads. xcab, xcc, xrz and xrab sat about 550 um from the output branch, so x, xn and z
+   carried 204, 180 and 94 fF against estimates of a few fF. With that network beside xmon,
+   xmnc2 and xmpc2 they carry 67, 58 and 19 fF, and tt reads 5.05 % with every loop node at its
+   estimate. The rest comes from OUT's 387 fF to ground, mostly the bottom plates of Cz and Cf,
+   which the layout cannot remove. xrz is 20 um in place of 15 um, which moves the compensation
+   zero without touching the gain-bandwidth, and the row reads 4.03 % at tt, 1.06 % at ss_hot,
+   0.52 % at ss_cold, 3.26 % at ff_cold and 3.96 % at ff_hot.
+
+Operating points on the extracted blocks
+   With the extracted shaper, gmin and source stepping failed at ss_cold in sh_step, and
+   ngspice's own short transient left the CSA output at the rail and VINR at 0.16 V, so the
+   step measured a start-up (7.49 %) and not an overshoot. A 3 ms transient, three times the
+   start-up limit, reaches the operating point (the CSA output at 0.46 V, VINR at 0.61 V, SHOUT
+   at VREF). sh_step and csa_step now take that transient where Newton and stepping both fail.
+   A transient alone, without the stepping, failed at ff_cold, where stepping converges. The
+   channel's session keeps its 10 ms transient ways, and each bench's log records the analyses
+   that needed one.

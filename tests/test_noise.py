@@ -74,3 +74,77 @@ def test_device_totals_are_not_counted_again():
     parts["onoise_total_rshot"] = 4.0
     parts["onoise_total_n.xdut.xcsa.xmf.nsg13_lv_nmos "] = 1.0
     assert noise.budget(parts, 29.125) == noise.budget(contributions(), 29.125)
+
+
+EXTRACTED = """* csa, extracted by Magic
+.subckt csa IN OUT IPZ VINR IBCSA VDD VSS
+X0 fold IN VDD VDD sg13_lv_pmos ad=1p pd=2u as=1p ps=2u w=10u l=0.5u
+X1 VDD VDD fold VDD sg13_lv_pmos w=10u l=0.5u
+X2 IPZ vg OUT VSS sg13_lv_nmos w=6u l=10u
+X3 OUT vg IN VSS sg13_lv_nmos w=6u l=10u
+X4 IN IN OUT VDD sg13_lv_pmos w=0.15u l=20u
+X5 sb0 VSS VSS rppd l=78u w=0.5u
+.ends csa
+* shaper, extracted by Magic
+.subckt shaper IPZ VINR VREF ITC IFIX SHOUT VDD VSS
+X0 xgmd1_D1 V1 xgmd1_S1 VSS sg13_lv_nmos w=5u l=4u
+X1 SHOUT VREF xgmi3_S2 VSS sg13_lv_nmos w=5u l=4u
+X2 xgmf_D1 VREF xgmf_S1 VSS sg13_lv_nmos w=5u l=4u
+X3 xota_A IPZ xota_T VSS sg13_lv_nmos w=10u l=2u
+X4 V1 IPZ cap_cmim w=25.82u l=25.82u
+X5 xholder_H xholder_X cap_cmim w=57.7u l=57.7u
+X6 xgmd2_G xgmd2_G2 VSS rhigh w=0.5u l=120u
+.ends shaper
+"""
+
+
+def test_extracted_groups_by_nets():
+    groups = noise.extracted_groups(EXTRACTED)
+    assert groups[("xcsa", "x0")] == "input"
+    assert groups[("xcsa", "x1")] == "csa_bias_cr_amp"
+    assert groups[("xcsa", "x2")] == "leakage_reset"
+    assert groups[("xcsa", "x3")] == "leakage_reset"
+    assert groups[("xcsa", "x4")] == "csa_bias_cr_amp"
+    assert groups[("xcsa", "x5")] == "csa_bias_cr_amp"
+    assert groups[("xshaper", "x0")] == "gm_d"
+    assert groups[("xshaper", "x1")] == "gm_i_gm_f"
+    assert groups[("xshaper", "x2")] == "gm_i_gm_f"
+    assert groups[("xshaper", "x3")] == "csa_bias_cr_amp"
+    assert groups[("xshaper", "x4")] == "rest"
+    assert groups[("xshaper", "x5")] == "rest"
+    assert groups[("xshaper", "x6")] == "gm_d"
+
+
+def test_extracted_groups_in_the_budget():
+    extracted = noise.extracted_groups(EXTRACTED)
+    parts = {
+        "onoise_total_n.xdut.xcsa.x0.nsg13_lv_pmos_flicker": 2.0,
+        "onoise_total_n.xdut.xcsa.x3.nsg13_lv_nmos_idid": 1.0,
+        "onoise_total_n.xdut.xshaper.x0.nsg13_lv_nmos_idid": 4.0,
+        "onoise_total_n.xdut.xshaper.x1.nsg13_lv_nmos_idid": 8.0,
+    }
+    power = noise.budget(parts, 15.0, extracted)
+    assert power["input"] == 2.0 and power["leakage_reset"] == 1.0
+    assert power["gm_d"] == 4.0 and power["gm_i_gm_f"] == 8.0
+    # without the map the numbered devices fall to the bias and the rest
+    plain = noise.budget(parts, 15.0)
+    assert plain["input"] == 0.0 and plain["rest"] == 12.0
+
+
+def test_schematic_instances_keep_their_names():
+    schematic = """.subckt shaper IPZ VINR VREF ITC IFIX SHOUT VDD VSS
+xgmd1 V1 VREF IPZ NB ITC VDD VSS shaper_gm
+xc2_1 V1 IPZ cap_cmim w=25.82u l=25.82u
+.ends shaper
+.subckt shaper_gm INP INN OUT NB PB VDD VSS
+xm1 D1 INP S1 VSS sg13_lv_nmos w=10u l=4u ng=2
+.ends shaper_gm
+"""
+    groups = noise.extracted_groups(schematic)
+    assert ("xshaper", "xgmd1") not in groups
+    assert noise.group(["xshaper", "xgmd1", "xcell", "xm1"], groups) == "gm_d"
+
+
+def test_extracted_garbled_line_fails():
+    with pytest.raises(MeasurementError):
+        noise.extracted_groups(".subckt csa IN OUT\nX0 w=1u\n.ends csa\n")

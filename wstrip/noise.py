@@ -27,13 +27,18 @@ def source_path(name):
     return path
 
 
-def group(path):
-    """Budget group of a noise source from its instance path."""
+def group(path, extracted=None):
+    """Budget group of a noise source from its instance path.
+
+    `extracted` maps (block, device) of an extracted block to its group (extracted_groups).
+    """
     if path == ["rshot"]:
         return "leakage_reset"
     if len(path) < 2 or path[0] not in ("xcsa", "xshaper"):
         return "rest"
     block, device = path[0], path[1]
+    if extracted is not None and (block, device) in extracted:
+        return extracted[(block, device)]
     if block == "xcsa":
         if device == "xmf" or re.fullmatch(r"xmz\d+", device):
             return "leakage_reset"
@@ -66,7 +71,61 @@ def leaves(names):
     return [name for name in ordered if not has_parts(name)]
 
 
-def budget(contributions, total):
+def extracted_groups(netlist):
+    """Budget groups of the devices of an extracted csa and shaper, from the nets they join.
+
+    An extracted block is flat and its devices are numbered, but its nets keep the schematic's
+    names (xgmd1/S1 as xgmd1_S1). In the CSA a PMOS gated by IN is the input device, and an
+    NMOS from OUT to IN or IPZ is Mf or a copy. In the shaper a device belongs to the unit
+    whose internal nets it touches.
+    """
+    groups = {}
+    block = None
+    subcircuits = {line.split()[1].lower() for line in netlist.splitlines()
+                   if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            block = {"csa": "xcsa", "shaper": "xshaper"}.get(words[1].lower())
+            continue
+        if words[0].lower() == ".ends":
+            block = None
+            continue
+        if block is None or not words[0].lower().startswith("x"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if len(nodes) < 2:
+            raise MeasurementError(f"unparsed device line: {line!r}")
+        model, nodes = nodes[-1].lower(), nodes[:-1]
+        if model in subcircuits:
+            continue
+        device = words[0].lower()
+        if block == "xcsa":
+            kind = "csa_bias_cr_amp"
+            if "pmos" in model and len(nodes) == 4 and nodes[1] == "IN" and "VDD" in (nodes[0], nodes[2]):
+                kind = "input"
+            elif "nmos" in model and len(nodes) == 4 and {nodes[0], nodes[2]} in ({"OUT", "IN"}, {"OUT", "IPZ"}):
+                kind = "leakage_reset"
+        else:
+            kind = "rest"
+            for node in nodes:
+                prefix = node.split("_", 1)[0].lower()
+                if prefix == "xota":
+                    kind = "csa_bias_cr_amp"
+                elif re.fullmatch(r"xgmd\d+", prefix):
+                    kind = "gm_d"
+                elif re.fullmatch(r"xgm[if]\d*", prefix):
+                    kind = "gm_i_gm_f"
+                else:
+                    continue
+                break
+        groups[(block, device)] = kind
+    return groups
+
+
+def budget(contributions, total, extracted=None):
     """Squared noise of each group from {contribution name: squared noise}.
 
     The contributions must add up to the total, so that no source is lost or counted twice.
@@ -80,7 +139,7 @@ def budget(contributions, total):
         value = contributions[name]
         if not value >= 0:
             raise MeasurementError(f"{name}: negative or missing noise {value!r}")
-        power[group(source_path(name))] += value
+        power[group(source_path(name), extracted)] += value
     if abs(sum(power.values()) / total - 1) > AGREEMENT:
         raise MeasurementError(f"contributions add up to {sum(power.values()):g}, not to the total of {total:g}")
     return power

@@ -15,15 +15,16 @@ TRIM_STOP = TEST_PULSE_TIME + 5.5e-6
 TRIM_CHARGE_CODE = 10
 # HOLD rises 1.5 us after the cycle starts, and the slot is read at 3.73 us
 BASELINE_CYCLE = 2e-6
-# Operating point: ngspice's own Newton, gmin and source stepping (its default optran), which
-# counts only if ngspice did not fall back to its transient. Every node of the channel has a DC
-# path, so this way holds at every corner and in the mismatch samples run so far; the transient
-# ways stay for cases not yet run (extraction), and a bench reports on stderr each analysis
-# that needed one.
+# Operating point: ngspice's own Newton, then gmin and source stepping, which counts only if
+# ngspice did not fall back to its transient. Every node of the channel has a DC path. The
+# plain Newton goes first, because with the holder's capacitor drawn as four units stepping
+# alone failed at codes 20 and 24 at tt. Where Newton and stepping fail, the operating point
+# is the end of a 10 ms transient, ten times the start-up limit, and the bench's log names each
+# analysis that needed one.
 # A failed way leaves ngspice's state behind, from which every later way failed at its first
 # time point (a Cz slip at tt, code 18 after 17), so the circuit is reset, its parameters kept
 # and the code set again, before the next way.
-PLAIN_OPERATING_POINT = "optran 1 1 1 100n 10u 0"
+PLAIN_OPERATING_POINT = "optran 0 1 1 100n 10u 0"
 OPERATING_POINTS = (PLAIN_OPERATING_POINT, "optran 1 1 1 5u 10m 0", "optran 0 0 0 5u 10m 0",
                     "optran 0 0 0 2u 10m 0")
 
@@ -86,8 +87,8 @@ class Session:
                 self._restart()
                 continue
             if way != PLAIN_OPERATING_POINT:
-                print(f"operating point of '{text}' by '{way}' after: " + " | ".join(failures),
-                      file=sys.stderr, flush=True)
+                print(f"operating point of '{text}' by '{way}', after {len(failures)} other ways",
+                      flush=True)
             return lines
         raise SimulationError(f"{text}: no operating point; " + " | ".join(failures))
 

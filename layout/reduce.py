@@ -1,0 +1,167 @@
+"""Reduce Magic's extracted netlist of a drawn block for the channel's long transients.
+
+python3 layout/reduce.py build/extracted/csa.spice build/reduced/csa.spice [--ground VSS] [--coupling 0.5f]
+"""
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * SUFFIX[match.group(2)]
+
+
+def merge_fingers(devices):
+    """Joins the fingers of each MOS into one multi-finger device.
+
+    Magic writes every finger as its own transistor. Fingers with the same model, gate, bulk,
+    length and pair of source and drain nets become one device whose ng is their count and
+    whose width, junction areas and perimeters are their sums, as a schematic draws it. The
+    kit scales each device's threshold mismatch with its whole area, so the merged device's
+    spread is that of the fingers' mean.
+    """
+    merged, order = {}, []
+    for line in devices:
+        words = line.split()
+        params = [word for word in words[1:] if "=" in word]
+        nodes = [word for word in words[1:] if "=" not in word]
+        if len(nodes) != 5 or "mos" not in nodes[4]:
+            order.append(line)
+            continue
+        drain, gate, source, bulk, model = nodes
+        values = dict(word.split("=", 1) for word in params)
+        if set(values) - {"w", "l", "as", "ad", "ps", "pd", "pre_layout", "ng"}:
+            raise ValueError(f"unmerged parameter in: {line}")
+        key = (model, gate, bulk, values["l"], frozenset((drain, source)))
+        finger = merged.get(key)
+        if finger is None:
+            finger = merged[key] = {"name": words[0], "d": drain, "s": source, "count": 0,
+                                    "w": 0.0, "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0,
+                                    "rest": {k: v for k, v in values.items() if k not in ("w", "as", "ad", "ps", "pd", "ng")}}
+            order.append(key)
+        # a finger drawn the other way round swaps its source and drain junctions
+        flipped = drain != finger["d"]
+        finger["count"] += int(values.get("ng", "1"))
+        finger["w"] += value(values["w"])
+        for mine, theirs in (("as", "ad"), ("ad", "as"), ("ps", "pd"), ("pd", "ps")):
+            finger[mine] += value(values.get(theirs if flipped else mine, "0"))
+    out = []
+    for item in order:
+        if isinstance(item, str):
+            out.append(item)
+            continue
+        model, gate, bulk, length, _ = item
+        finger = merged[item]
+        rest = " ".join(f"{k}={v}" for k, v in finger["rest"].items() if k != "l")
+        # without junctions the kit's model computes its own
+        junctions = " ".join(f"{k}={finger[k]:.6g}" for k in ("as", "ad", "ps", "pd")) if any(finger[k] > 0 for k in ("as", "ad", "ps", "pd")) else ""
+        out.append(" ".join(word for word in (
+            finger["name"], finger["d"], gate, finger["s"], bulk, model,
+            f"w={finger['w'] * 1e6:.6g}u", f"l={length}", f"ng={finger['count']}", junctions, rest) if word))
+    return out
+
+
+def reduce(lines, ground="VSS", coupling=0.5e-15):
+    """Returns the reduced netlist's lines.
+
+    Every capacitance is kept, as a coupling or as a load to ground. The pieces that Magic leaves
+    unconnected (resistor bodies, tied to 0 by Rfloat) are removed: each one's capacitance is
+    shared between the two nets that it couples to most, which are the ends of its resistor.
+    Couplings under `coupling` become loads to ground on both of their nets, and the loads to
+    ground of each net are summed into one capacitor.
+    """
+    head, devices, tail = [], [], []
+    caps = defaultdict(float)
+    floating = set()
+    seen_subckt = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        first = words[0]
+        if first.lower() == ".subckt":
+            seen_subckt = True
+            head.append(line)
+        elif first.lower() == ".ends":
+            tail.append(line)
+        elif first.startswith("Cw"):
+            if len(words) != 4:
+                raise ValueError(f"unparsed coupling: {line}")
+            a, b = sorted(words[1:3])
+            caps[(a, b)] += value(words[3])
+        elif first.startswith("Rfloat"):
+            if len(words) != 4 or words[2] != "0":
+                raise ValueError(f"unparsed tie: {line}")
+            floating.add(words[1])
+        elif first.startswith("*") or not seen_subckt:
+            head.append(line)
+        else:
+            devices.append(line)
+    if not head or not tail:
+        raise ValueError("no subcircuit in the netlist")
+
+    devices = merge_fingers(devices)
+    used = {word for line in devices for word in line.split()[1:]}
+    if floating & used:
+        raise ValueError(f"a tied piece feeds a device: {sorted(floating & used)}")
+
+    # resistor bodies onto their ends
+    for piece in sorted(floating):
+        touching = {}
+        for (a, b), c in list(caps.items()):
+            if piece in (a, b):
+                other = b if a == piece else a
+                touching[other] = touching.get(other, 0.0) + c
+                del caps[(a, b)]
+        ends = sorted((net for net in touching if net != ground and net not in floating),
+                      key=lambda net: -touching[net])[:2]
+        if not ends:
+            raise ValueError(f"piece {piece} couples to no net")
+        total = sum(touching.values())
+        for net in ends:
+            caps[tuple(sorted((net, ground)))] += total / len(ends)
+
+    # small couplings to ground, then one load a net
+    loads = defaultdict(float)
+    kept = []
+    for (a, b), c in sorted(caps.items()):
+        if ground in (a, b):
+            loads[b if a == ground else a] += c
+        elif c < coupling:
+            loads[a] += c
+            loads[b] += c
+        else:
+            kept.append((a, b, c))
+
+    out = head + ["* reduced by layout/reduce.py: small couplings and resistor bodies as loads"] + devices
+    out += [f"Cc{index} {a} {b} {c:.6g}" for index, (a, b, c) in enumerate(kept)]
+    out += [f"Cg{index} {net} {ground} {c:.6g}" for index, (net, c) in enumerate(sorted(loads.items())) if net != ground]
+    return out + tail
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("source")
+    parser.add_argument("target")
+    parser.add_argument("--ground", default="VSS")
+    parser.add_argument("--coupling", default="0.5f")
+    args = parser.parse_args()
+    lines = Path(args.source).read_text().splitlines()
+    reduced = reduce(lines, args.ground, value(args.coupling))
+    target = Path(args.target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(reduced) + "\n")
+    total = lambda rows, prefix: sum(value(r.split()[3]) for r in rows if r.split()[0].startswith(prefix))
+    print(f"{target}: {total(lines, 'Cw') * 1e15:.1f} fF extracted, "
+          f"{(total(reduced, 'Cc') + total(reduced, 'Cg')) * 1e15:.1f} fF kept")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

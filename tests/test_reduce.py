@@ -1,0 +1,99 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+from reduce import reduce, value  # noqa: E402
+
+NETLIST = """* cell, extracted by Magic
+.subckt cell A B OUT VSS
+X0 OUT A VSS VSS sg13_lv_nmos w=1u l=0.5u
+X1 A B VSS rppd l=78u w=0.5u
+Cw0 A OUT 2e-15
+Cw1 B OUT 1e-16
+Cw2 VSS net_body 6e-15
+Cw3 A net_body 4e-17
+Cw4 B net_body 2e-17
+Cw5 OUT VSS 3e-15
+Cw6 net_body OUT 1e-18
+Rfloat0 net_body 0 1e15
+.ends cell""".splitlines()
+
+
+def loads(lines):
+    return {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("Cg")}
+
+
+def test_body_goes_to_the_resistor_ends():
+    reduced = loads(reduce(NETLIST))
+    body = 6e-15 + 4e-17 + 2e-17 + 1e-18
+    # A and B couple most to the body, so each takes half of it; OUT only its own loads
+    assert reduced["A"] == pytest.approx(body / 2)
+    assert reduced["B"] == pytest.approx(body / 2 + 1e-16)
+    assert reduced["OUT"] == pytest.approx(3e-15 + 1e-16)
+
+
+def test_large_coupling_kept_small_one_grounded():
+    reduced = reduce(NETLIST)
+    couplings = [line.split() for line in reduced if line.startswith("Cc")]
+    assert [(words[1], words[2]) for words in couplings] == [("A", "OUT")]
+    assert float(couplings[0][3]) == pytest.approx(2e-15)
+    assert not any("net_body" in line or "Rfloat" in line for line in reduced)
+
+
+def test_threshold_both_ways():
+    # with a threshold above 2 fF the A-OUT coupling becomes a load on both nets
+    reduced = loads(reduce(NETLIST, coupling=3e-15))
+    assert reduced["OUT"] == pytest.approx(3e-15 + 1e-16 + 2e-15)
+
+
+def test_garbled_lines_fail():
+    with pytest.raises(ValueError):
+        reduce(NETLIST[:4] + ["Cw9 A OUT"] + NETLIST[4:])
+    with pytest.raises(ValueError):
+        reduce(NETLIST[:4] + ["Cw9 A OUT 2x"] + NETLIST[4:])
+    with pytest.raises(ValueError):
+        reduce([line for line in NETLIST if not line.startswith(".ends")])
+
+
+def test_tied_piece_on_a_device_fails():
+    with pytest.raises(ValueError):
+        reduce(NETLIST[:2] + ["X9 net_body A VSS VSS sg13_lv_nmos w=1u l=1u"] + NETLIST[2:])
+
+
+def test_value_units():
+    assert value("1.5f") == pytest.approx(1.5e-15)
+    assert value("2e-15") == pytest.approx(2e-15)
+    with pytest.raises(ValueError):
+        value("fF")
+
+
+FINGERS = """* cell, extracted by Magic
+.subckt cell A B OUT VSS
+X0 OUT A VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.5u pre_layout=0
+X1 VSS A OUT VSS sg13_lv_nmos ad=0.34p pd=2.68u as=0.19p ps=1.38u w=1u l=0.5u pre_layout=0
+X2 OUT B VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.5u pre_layout=0
+X3 OUT A VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=1u pre_layout=0
+X4 A B VSS rppd l=78u w=0.5u
+.ends cell""".splitlines()
+
+
+def test_fingers_merge_with_their_junctions():
+    devices = [line for line in reduce(FINGERS) if line.startswith("X")]
+    assert len(devices) == 4
+    words = devices[0].split()
+    assert words[:6] == ["X0", "OUT", "A", "VSS", "VSS", "sg13_lv_nmos"]
+    params = dict(word.split("=") for word in words[6:])
+    assert params["w"] == "2u" and params["l"] == "0.5u" and params["ng"] == "2"
+    # X1 is drawn the other way round, so its source junction adds to the drain's
+    assert float(params["ad"]) == pytest.approx(0.19e-12 + 0.19e-12)
+    assert float(params["as"]) == pytest.approx(0.34e-12 + 0.34e-12)
+    assert float(params["pd"]) == pytest.approx(2 * 1.38e-6)
+    # another gate, another length and the resistor stay apart
+    assert [line.split()[0] for line in devices[1:]] == ["X2", "X3", "X4"]
+
+
+def test_unknown_finger_parameter_fails():
+    with pytest.raises(ValueError):
+        reduce(FINGERS[:2] + ["X9 OUT A VSS VSS sg13_lv_nmos w=1u l=0.5u as=1p ad=1p ps=1u pd=1u nrd=2"] + FINGERS[2:])

@@ -56,7 +56,21 @@ The ENC shares that the enc bench prints at tt are 173.5 e for the leakage and r
 | hold | blocks/hold.spice | transmission gate with half-size dummies onto a MIM capacitor |
 | outbuf | blocks/outbuf.spice | unity-gain buffer powered by EN, complementary input pairs folded into a cascoded summing stage, read switch closed by RD |
 | injector | blocks/injector.spice | 5-bit current DAC steered by TP into Cinj, off while TPEN is low |
-| channel | blocks/channel.spice | wiring of the blocks and estimated wire loads (not a sign-off cell) |
+| channel | blocks/channel.spice | wiring of the blocks and estimated wire loads between them (not a sign-off cell) |
+
+## Layout
+
+The CSA, the shaper, the shaping-time DAC, the hold and the output buffer are drawn by one gdstk script each in layout/, from device cells of the kit's PCells exported through KLayout. Each block is DRC clean in the kit's KLayout deck and matches its schematic in LVS (Magic and netgen, through signoff). The channel's rows and the stability rows simulate Magic's extraction of each drawn block, reduced by layout/reduce.py (capacitance only, every capacitance kept). The injector has no layout yet and stays a schematic.
+
+| Block | Script | Area (um2) | Size (um) | Matching |
+|---|---|---|---|---|
+| csa | layout/csa.py | 156800 | 223 x 704 | input device of 40 fingers in one row with a dummy at each end; Mf at the centre of a 9 x 9 array of its copies; Cf at the centre of a 9 x 9 array of the Cz units |
+| shaper | layout/shaper.py | 204490 | 440 x 465 | the eight unit transconductors in one row, D I I F I I I D; A B B A input pairs, side-by-side tails, triode devices and loads; C2, C_i and the gate-capacitance devices as arrays of their unit |
+| tcdac | layout/tcdac.py | 30457 | 259 x 118 | low-bit mirror as a point-symmetric 2 x 19 array with the reference units spread among the code units |
+| hold | layout/hold.py | 3533 | 91 x 39 | switch and half-size dummies side by side, hold capacitor beside them |
+| outbuf | layout/outbuf.py | 8922 | 123 x 73 | input pairs and loads as identical devices side by side, folding devices in mirror order |
+
+The areas are signoff's figures (CELL.area_um2). Pictures of the layouts are doc/csa_layout.png, doc/shaper_layout.png, doc/tcdac_layout.png, doc/hold_layout.png and doc/outbuf_layout.png (make layout-png).
 
 ## Ports
 
@@ -83,6 +97,9 @@ These commands set up a fresh machine and run the work. Each builds the gm/ID ta
 
 | Command | What it runs |
 |---|---|
+| `make layout` | the GDS of every drawn block, in build/gds/ |
+| `make extracted` | the layouts, then signoff's extraction of each (build/extracted/) and its reduction (build/reduced/) |
+| `make layout-png` | the layout pictures in doc/ |
 | `make function` | the function bench at typical: 10 us supply ramp, trim, start-up time and read gain |
 | `make test` | the pytest cases, then `signoff run` on every configuration in signoff/ |
 | `make records` | the design benches outside the sign-off (buffer input range, gm_i/gm_f over temperature and code, held baseline against leakage), written to doc/records/ |
@@ -90,13 +107,14 @@ These commands set up a fresh machine and run the work. Each builds the gm/ID ta
 
 CI runs .ci/run, which installs the Python packages in requirements.txt and then runs the same tests and sign-off.
 
-The project needs these tools on PATH: ngspice (45), GNU make, Python 3.11 with the packages in requirements.txt, and `signoff`, the project's sign-off command. The IHP SG13G2 kit is found under $PDK_ROOT. `signoff run` ends with one line, and only a last line of SIGNOFF PASS means the IP is signed off. SIGNOFF OPEN means that every row that ran was met or is listed in signoff/pending, and SIGNOFF FAIL or ERROR fails CI.
+The project needs these tools on PATH: ngspice (45), KLayout (0.30), GNU make, Python 3.11 with the packages in requirements.txt (gdstk draws the layouts), and `signoff`, the project's sign-off command, which runs the kit's KLayout DRC deck, Magic and netgen. The IHP SG13G2 kit is found under $PDK_ROOT. `signoff run` ends with one line, and only a last line of SIGNOFF PASS means the IP is signed off. SIGNOFF OPEN means that every row that ran was met or is listed in signoff/pending, and SIGNOFF FAIL or ERROR fails CI.
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
 | blocks/ | one SPICE subcircuit a block |
+| layout/ | gdstk scripts of the drawn blocks, the PCell export, the extraction's reduction |
 | benches/ | ngspice decks and command benches, one a row of the specification |
 | wstrip/ | trim search, measurements, bench wiring and the ngspice session |
 | gmid/ | gm/ID table generator (tables go to build/) |
