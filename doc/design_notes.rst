@@ -663,6 +663,13 @@ the reduced extraction of the working tree of the day.
 Drawing
 -------
 
+PCell export in parallel
+   In a clean clone, make layout failed with FileNotFoundError for via_stack_code_pre.py,
+   because the kit's PCell library writes its preprocessed modules under one fixed name in the
+   temporary folder and removes them, and three KLayout runs started together. Each export now
+   runs with a temporary folder of its own (TMPDIR), and a fresh build gives reduced netlists
+   identical to the cached one.
+
 Off-grid shapes
    The first drawings of the CSA and the shaper failed the 5 nm grid rule on every layer, because
    rows followed the devices' heights and kit.resistor rounded each folded segment to 1 nm.
@@ -712,8 +719,9 @@ Loop nodes of the CSA
    xmnc2 and xmpc2 they carry 67, 58 and 19 fF, and tt reads 5.05 % with every loop node at its
    estimate. The rest comes from OUT's 387 fF to ground, mostly the bottom plates of Cz and Cf,
    which the layout cannot remove. xrz is 20 um in place of 15 um, which moves the compensation
-   zero without touching the gain-bandwidth, and the row reads 4.03 % at tt, 1.06 % at ss_hot,
-   0.52 % at ss_cold, 3.26 % at ff_cold and 3.96 % at ff_hot.
+   zero without touching the gain-bandwidth, and the row read 4.03 % at tt, 1.06 % at ss_hot,
+   0.52 % at ss_cold, 3.26 % at ff_cold and 3.96 % at ff_hot, on the extraction with every
+   finger a transistor of its own.
 
 Operating points on the extracted blocks
    With the extracted shaper, gmin and source stepping failed at ss_cold in sh_step, and
@@ -724,3 +732,13 @@ Operating points on the extracted blocks
    A transient alone, without the stepping, failed at ff_cold, where stepping converges. The
    channel's session keeps its 10 ms transient ways, and each bench's log records the analyses
    that needed one.
+
+Fingers joined
+   With every finger of the extraction a transistor of its own, the five blocks held 1266
+   transistors, and the function bench at tt took 9.7 minutes against 2.8 on the schematic.
+   Joined into multi-finger devices it takes 2.4 minutes, and its read gain moves from 14.62 to
+   14.59 mV/MIP. csa_step at tt moves from 3.98 % to 4.62 %, although the fingers of each
+   joined device have equal widths and their junctions are summed. The kit's model of a
+   multi-finger device therefore differs from its fingers taken apart, and the cause was not
+   looked into. The channel's rows and the stability rows are judged on the joined devices, as
+   the schematics draw them.

@@ -1,6 +1,7 @@
 import json
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -57,17 +58,16 @@ def device(pcell, **params):
     path = CACHE / f"{name}.gds"
     if not path.exists():
         CACHE.mkdir(parents=True, exist_ok=True)
-        # parallel KLayout starts in a fresh HOME can exit 0 with no file, so retry
         partial = CACHE / f"{name}.{os.getpid()}.gds"
-        for _ in range(3):
+        # the kit's PCell library writes its preprocessed modules under one fixed name in the
+        # temporary folder, so parallel KLayout runs each get a folder of their own
+        with tempfile.TemporaryDirectory() as private:
             subprocess.run(
                 ["klayout", "-zz", "-r", str(ROOT / "layout" / "pcell.py"),
                  "-rd", f"pcell={pcell}", "-rd", f"params={text}", "-rd", f"out={partial}"],
-                env=dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH)),
+                env=dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH), TMPDIR=private),
                 check=True, stdout=subprocess.DEVNULL)
-            if partial.exists():
-                break
-        else:
+        if not partial.exists():
             raise RuntimeError(f"klayout wrote no {pcell} cell for {text}")
         partial.rename(path)
     library = gdstk.read_gds(str(path))
