@@ -654,9 +654,7 @@ one row floorplan (layout/rows.py). Magic's extraction (``signoff extract``) is 
 layout/reduce.py before the channel's long transients: couplings under 0.5 fF become loads to
 ground on both of their nets, and the capacitance of each resistor body, which Magic leaves as an
 unconnected piece tied to 0 by 1e15 ohm, is shared between the resistor's two ends. Every
-capacitance of the extraction is kept. The fingers that Magic writes as separate transistors
-are joined into one multi-finger device with their summed width and junctions, as the
-schematics draw them, which takes the five blocks from 1266 transistors to 509. Unless another run is named, figures in this section are
+capacitance of the extraction is kept, and so is every transistor as Magic writes it. Unless another run is named, figures in this section are
 from ``signoff sim signoff/csa.toml csa_step`` or ``signoff sim signoff/shaper.toml sh_step`` on
 the reduced extraction of the working tree of the day.
 
@@ -720,8 +718,7 @@ Loop nodes of the CSA
    estimate. The rest comes from OUT's 387 fF to ground, mostly the bottom plates of Cz and Cf,
    which the layout cannot remove. xrz is 20 um in place of 15 um, which moves the compensation
    zero without touching the gain-bandwidth, and the row read 4.03 % at tt, 1.06 % at ss_hot,
-   0.52 % at ss_cold, 3.26 % at ff_cold and 3.96 % at ff_hot, on the extraction with every
-   finger a transistor of its own.
+   0.52 % at ss_cold, 3.26 % at ff_cold and 3.96 % at ff_hot.
 
 Operating points on the extracted blocks
    With the extracted shaper, gmin and source stepping failed at ss_cold in sh_step, and
@@ -733,12 +730,14 @@ Operating points on the extracted blocks
    channel's session keeps its 10 ms transient ways, and each bench's log records the analyses
    that needed one.
 
-Fingers joined
-   With every finger of the extraction a transistor of its own, the five blocks held 1266
-   transistors, and the function bench at tt took 9.7 minutes against 2.8 on the schematic.
-   Joined into multi-finger devices it takes 2.4 minutes, and its read gain moves from 14.62 to
-   14.59 mV/MIP. csa_step at tt moves from 3.98 % to 4.62 %, although the fingers of each
-   joined device have equal widths and their junctions are summed. The kit's model of a
-   multi-finger device therefore differs from its fingers taken apart, and the cause was not
-   looked into. The channel's rows and the stability rows are judged on the joined devices, as
-   the schematics draw them.
+Fingers joined, and taken apart again
+   Magic writes every finger as a transistor of its own, so the five blocks hold 1266
+   transistors against about 500 in the schematics, and the function bench at tt took 9.7
+   minutes against 2.8 on the schematic. Joining the fingers of each device into one
+   multi-finger device with their summed width and junctions took it to 2.4 minutes, but moved
+   the figures: csa_step at tt from 3.98 to 4.62 %, settle at tt from 0.34 to 0.91 mV (signoff
+   sim, reduced extraction with and without the join), and at ff_cold the channel's Newton and
+   stepping failed with the joined CSA and converged with its fingers apart. The kit's model of
+   a multi-finger device with given junctions therefore differs from its fingers taken apart,
+   and the cause was not looked into. The reduction keeps Magic's fingers, and CI takes the
+   longer runs.

@@ -18,56 +18,6 @@ def value(text):
     return float(match.group(1)) * SUFFIX[match.group(2)]
 
 
-def merge_fingers(devices):
-    """Joins the fingers of each MOS into one multi-finger device.
-
-    Magic writes every finger as its own transistor. Fingers with the same model, gate, bulk,
-    length and pair of source and drain nets become one device whose ng is their count and
-    whose width, junction areas and perimeters are their sums, as a schematic draws it. The
-    kit scales each device's threshold mismatch with its whole area, so the merged device's
-    spread is that of the fingers' mean.
-    """
-    merged, order = {}, []
-    for line in devices:
-        words = line.split()
-        params = [word for word in words[1:] if "=" in word]
-        nodes = [word for word in words[1:] if "=" not in word]
-        if len(nodes) != 5 or "mos" not in nodes[4]:
-            order.append(line)
-            continue
-        drain, gate, source, bulk, model = nodes
-        values = dict(word.split("=", 1) for word in params)
-        if set(values) - {"w", "l", "as", "ad", "ps", "pd", "pre_layout", "ng"}:
-            raise ValueError(f"unmerged parameter in: {line}")
-        key = (model, gate, bulk, values["l"], frozenset((drain, source)))
-        finger = merged.get(key)
-        if finger is None:
-            finger = merged[key] = {"name": words[0], "d": drain, "s": source, "count": 0,
-                                    "w": 0.0, "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0,
-                                    "rest": {k: v for k, v in values.items() if k not in ("w", "as", "ad", "ps", "pd", "ng")}}
-            order.append(key)
-        # a finger drawn the other way round swaps its source and drain junctions
-        flipped = drain != finger["d"]
-        finger["count"] += int(values.get("ng", "1"))
-        finger["w"] += value(values["w"])
-        for mine, theirs in (("as", "ad"), ("ad", "as"), ("ps", "pd"), ("pd", "ps")):
-            finger[mine] += value(values.get(theirs if flipped else mine, "0"))
-    out = []
-    for item in order:
-        if isinstance(item, str):
-            out.append(item)
-            continue
-        model, gate, bulk, length, _ = item
-        finger = merged[item]
-        rest = " ".join(f"{k}={v}" for k, v in finger["rest"].items() if k != "l")
-        # without junctions the kit's model computes its own
-        junctions = " ".join(f"{k}={finger[k]:.6g}" for k in ("as", "ad", "ps", "pd")) if any(finger[k] > 0 for k in ("as", "ad", "ps", "pd")) else ""
-        out.append(" ".join(word for word in (
-            finger["name"], finger["d"], gate, finger["s"], bulk, model,
-            f"w={finger['w'] * 1e6:.6g}u", f"l={length}", f"ng={finger['count']}", junctions, rest) if word))
-    return out
-
-
 def reduce(lines, ground="VSS", coupling=0.5e-15):
     """Returns the reduced netlist's lines.
 
@@ -107,7 +57,6 @@ def reduce(lines, ground="VSS", coupling=0.5e-15):
     if not head or not tail:
         raise ValueError("no subcircuit in the netlist")
 
-    devices = merge_fingers(devices)
     used = {word for line in devices for word in line.split()[1:]}
     if floating & used:
         raise ValueError(f"a tied piece feeds a device: {sorted(floating & used)}")

@@ -68,32 +68,3 @@ def test_value_units():
     with pytest.raises(ValueError):
         value("fF")
 
-
-FINGERS = """* cell, extracted by Magic
-.subckt cell A B OUT VSS
-X0 OUT A VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.5u pre_layout=0
-X1 VSS A OUT VSS sg13_lv_nmos ad=0.34p pd=2.68u as=0.19p ps=1.38u w=1u l=0.5u pre_layout=0
-X2 OUT B VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.5u pre_layout=0
-X3 OUT A VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=1u pre_layout=0
-X4 A B VSS rppd l=78u w=0.5u
-.ends cell""".splitlines()
-
-
-def test_fingers_merge_with_their_junctions():
-    devices = [line for line in reduce(FINGERS) if line.startswith("X")]
-    assert len(devices) == 4
-    words = devices[0].split()
-    assert words[:6] == ["X0", "OUT", "A", "VSS", "VSS", "sg13_lv_nmos"]
-    params = dict(word.split("=") for word in words[6:])
-    assert params["w"] == "2u" and params["l"] == "0.5u" and params["ng"] == "2"
-    # X1 is drawn the other way round, so its source junction adds to the drain's
-    assert float(params["ad"]) == pytest.approx(0.19e-12 + 0.19e-12)
-    assert float(params["as"]) == pytest.approx(0.34e-12 + 0.34e-12)
-    assert float(params["pd"]) == pytest.approx(2 * 1.38e-6)
-    # another gate, another length and the resistor stay apart
-    assert [line.split()[0] for line in devices[1:]] == ["X2", "X3", "X4"]
-
-
-def test_unknown_finger_parameter_fails():
-    with pytest.raises(ValueError):
-        reduce(FINGERS[:2] + ["X9 OUT A VSS VSS sg13_lv_nmos w=1u l=0.5u as=1p ad=1p ps=1u pd=1u nrd=2"] + FINGERS[2:])
