@@ -695,6 +695,16 @@ Metal3 notch
    A 0.2 um riser between two via pads less than a pitch apart left a 0.11 um notch in the hold
    (M3.b). Short risers are drawn at the full pad width.
 
+The read bus across the output buffer
+   On the first drawn output buffer, settle read 0.337 mV at tt, 0.434 mV at ss_hot and
+   0.489 mV at ss_cold (signoff sim, reduced extraction), against 0.4 mV. OUT's tracks ran the
+   length of two rows over x, out_int and vcn (7.8 fF to x, 5.8 fF to vcn), so the start-up of
+   the other buffer on the bus, enabled 100 ns before its slot, coupled onto the bus near the
+   30 ns read. The read line's trunk also lay beside pb's (6.8 fF), and each RD edge kicked pb,
+   whose small diode recovers slowly. The read switches now start their rows, OUT is the outer
+   trunk behind VSS, and VDD and swo lie between the switching lines and the bias lines. settle
+   reads 0.124 mV at tt, 0.157 mV at ss_hot and 0.253 mV at ss_cold.
+
 IN against OUT in the CSA
    The first extraction put 18.5 fF between IN and OUT, about 9 % of Cf, because xmdc's OUT
    track ran beside the IN track along the input row and the IN wire passed close to the Mf

@@ -5,9 +5,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import ROOT, write  # noqa: E402
 from rows import Block  # noqa: E402
 
-block = Block("outbuf", ["VIN", "OUT", "EN", "RD", "IBBUF", "VDD", "VSS", "eni", "enb", "rdb", "rdi", "pb", "vcp",
-                         "vcn", "vck", "tailn", "tailp", "sp1", "sp2", "sn3", "sn4", "dp3", "x", "out_int", "sinkb",
-                         "nbo", "swo"])
+# the bus and the enable and read lines keep to the left, behind the supplies, and the bias
+# lines and the loop's nodes to the right
+block = Block("outbuf", ["OUT", "VSS", "EN", "enb", "eni", "RD", "rdb", "rdi", "VDD", "swo", "VIN", "IBBUF", "nbo",
+                         "pb", "vcp", "vcn", "vck", "tailn", "tailp", "sp1", "sp2", "sn3", "sn4", "dp3", "sinkb",
+                         "out_int", "x"])
 
 # enable and read drivers, switched sinks, nmos bias
 row = block.row()
@@ -28,7 +30,7 @@ row.tap("ptap1", "VSS")
 row.mos("nmos", "5u", "0.5u", ng=5, d="pb", g="IBBUF", s="swp")
 row.mos("nmos", "5u", "0.5u", ng=5, d="vcp", g="IBBUF", s="swp")
 row.tap("ptap1", "VSS")
-row.finish()
+row.finish(order=["VSS", "EN", "enb", "eni", "RD", "rdb", "rdi", "swt", "tailn", "swp"])
 
 # output sink, its diode and switch
 row = block.row()
@@ -49,8 +51,11 @@ row.mos("nmos", "40u", "0.5u", ng=40, d="sinkb", g="nbo", s="swo")
 row.tap("ptap1", "VSS")
 row.finish()
 
-# nmos pair, folded mirror, output cascode and read switch
+# read switch, nmos pair, folded mirror and output cascode
+# the switches start their rows, so that the bus stays off the devices
 row = block.row()
+row.tap("ptap1", "VSS")
+row.mos("nmos", "30u", "0.3u", ng=6, d="out_int", g="rdi", s="OUT")
 row.tap("ptap1", "VSS")
 row.mos("nmos", "5u", "0.3u", d="sp1", g="out_int", s="tailn")
 row.mos("nmos", "5u", "0.3u", d="sp2", g="VIN", s="tailn")
@@ -62,9 +67,7 @@ row.mos("nmos", "32u", "0.3u", ng=4, d="x", g="vck", s="sn4")
 row.tap("ptap1", "VSS")
 row.mos("nmos", "120u", "0.5u", ng=20, d="out_int", g="vcn", s="sinkb")
 row.tap("ptap1", "VSS")
-row.mos("nmos", "30u", "0.3u", ng=6, d="out_int", g="rdi", s="OUT")
-row.tap("ptap1", "VSS")
-row.finish()
+row.finish(order=["VSS", "OUT", "rdi", None])
 
 # pmos drivers and bias
 row = block.row(well=True)
@@ -84,10 +87,12 @@ row.tap("ntap1", "VDD")
 row.mos("pmos", "30u", "0.5u", ng=6, d="tailp", g="pb", s="VDD")
 row.mos("pmos", "20u", "0.5u", ng=4, d="nbo", g="pb", s="VDD")
 row.tap("ntap1", "VDD")
-row.finish()
+row.finish(order=["VDD", "EN", "enb", "RD", "rdi", "rdb", "eni", None])
 
-# pmos pair, folding sources and cascodes, output device and read switch
+# read switch, pmos pair, folding sources and cascodes, output device
 row = block.row(well=True)
+row.tap("ntap1", "VDD")
+row.mos("pmos", "40u", "0.3u", ng=8, d="out_int", g="rdb", s="OUT")
 row.tap("ntap1", "VDD")
 row.mos("pmos", "10u", "0.3u", ng=2, d="sn3", g="out_int", s="tailp")
 row.mos("pmos", "10u", "0.3u", ng=2, d="sn4", g="VIN", s="tailp")
@@ -99,14 +104,12 @@ row.mos("pmos", "40u", "0.5u", ng=8, d="sp2", g="pb", s="VDD")
 row.tap("ntap1", "VDD")
 row.mos("pmos", "80u", "0.5u", ng=16, d="out_int", g="x", s="VDD")
 row.tap("ntap1", "VDD")
-row.mos("pmos", "40u", "0.3u", ng=8, d="out_int", g="rdb", s="OUT")
-row.tap("ntap1", "VDD")
 
 # miller zero resistor and capacitor, clear of the NWell
 row.space(3.0)
 row.resistor("rppd", 0.5, 2.5, 0, "x", "zc")
 row.cap("25u", "25u", top="zc", bottom="out_int", y=row.y)
-row.finish()
+row.finish(order=["VDD", "OUT", "rdb", None])
 
 block.finish()
 write(block.cell, ROOT / "build" / "gds" / "outbuf.gds")

@@ -11,13 +11,14 @@ PITCH = 0.61
 class Block:
     """Rows of devices whose terminals rise on Metal3 to one Metal4 track a net over the row.
 
-    Nets that leave a row, and every port, run on a Metal5 trunk at the left edge.
+    Nets that leave a row, and every port, run on a Metal5 trunk at the left edge. A None among
+    the trunks leaves its place empty, to part a quiet trunk from a switching one.
     """
 
     def __init__(self, name, trunks):
         self.cell = gdstk.Cell(name)
-        self.trunks = {net: 0.4 + index * PITCH for index, net in enumerate(trunks)}
-        self.trunk_ys = {net: [] for net in trunks}
+        self.trunks = {net: 0.4 + index * PITCH for index, net in enumerate(trunks) if net}
+        self.trunk_ys = {net: [] for net in self.trunks}
         self.left = 0.4 + len(trunks) * PITCH + 0.6
         self.y = 0.0
         self.rows = []
@@ -200,11 +201,19 @@ class Row:
         self.x = x1 + 2.4
         return reference
 
-    def finish(self, gap=1.2):
+    def finish(self, gap=1.2, order=()):
+        """Ends the row. Tracks follow `order` from the bottom, then the rest as they came.
+
+        A None in `order` leaves a track empty between two nets.
+        """
         if self.strip_net:
             self.draw_strip()
         nets = list(dict.fromkeys([point[0] for point in self.points] + [plate[0] for plate in self.plates]))
-        track = {net: self.y + 0.3 + index * PITCH for index, net in enumerate(nets)}
+        stray = [net for net in order if net and net not in nets]
+        if stray:
+            raise ValueError(f"ordered tracks without a terminal in the row: {' '.join(stray)}")
+        slots = list(order) + [net for net in nets if net not in order]
+        track = {net: self.y + 0.3 + index * PITCH for index, net in enumerate(slots) if net}
 
         # risers may not share a column
         columns = sorted(point[1] for point in self.points)
