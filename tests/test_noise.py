@@ -87,13 +87,22 @@ X5 sb0 VSS VSS rppd l=78u w=0.5u
 .ends csa
 * shaper, extracted by Magic
 .subckt shaper IPZ VINR VREF ITC IFIX SHOUT VDD VSS
-X0 xgmd1_D1 V1 xgmd1_S1 VSS sg13_lv_nmos w=5u l=4u
+X0 net_1 V1 net_2 VSS sg13_lv_nmos w=5u l=4u
+X7 IPZ VREF net_3 VSS sg13_lv_nmos w=5u l=4u
+X8 net_2 net_4 net_5 VSS sg13_lv_nmos w=4.2u l=20u
+X9 net_3 net_4 net_5 VSS sg13_lv_nmos w=4.2u l=20u
+X6 net_4 net_6 VSS rhigh w=0.5u l=120u
 X1 SHOUT VREF xgmi3_S2 VSS sg13_lv_nmos w=5u l=4u
+X10 net_7 V1 net_8 VSS sg13_lv_nmos w=5u l=4u
+X11 net_8 net_9 net_10 VSS sg13_lv_nmos w=4.2u l=20u
+X15 xgmi3_S2 net_9 net_10 VSS sg13_lv_nmos w=4.2u l=20u
 X2 xgmf_D1 VREF xgmf_S1 VSS sg13_lv_nmos w=5u l=4u
+X12 SHOUT SHOUT xgmf_S2 VSS sg13_lv_nmos w=5u l=4u
+X13 xgmf_S1 xgmf_G xgmf_M VSS sg13_lv_nmos w=4.2u l=20u
+X14 xgmf_S2 xgmf_G xgmf_M VSS sg13_lv_nmos w=4.2u l=20u
 X3 xota_A IPZ xota_T VSS sg13_lv_nmos w=10u l=2u
 X4 V1 IPZ cap_cmim w=25.82u l=25.82u
 X5 xholder_H xholder_X cap_cmim w=57.7u l=57.7u
-X6 xgmd2_G xgmd2_G2 VSS rhigh w=0.5u l=120u
 .ends shaper
 """
 
@@ -106,13 +115,13 @@ def test_extracted_groups_by_nets():
     assert groups[("xcsa", "x3")] == "leakage_reset"
     assert groups[("xcsa", "x4")] == "csa_bias_cr_amp"
     assert groups[("xcsa", "x5")] == "csa_bias_cr_amp"
-    assert groups[("xshaper", "x0")] == "gm_d"
-    assert groups[("xshaper", "x1")] == "gm_i_gm_f"
-    assert groups[("xshaper", "x2")] == "gm_i_gm_f"
+    for device in ("x0", "x7", "x8", "x9", "x6"):
+        assert groups[("xshaper", device)] == "gm_d"
+    for device in ("x1", "x10", "x11", "x15", "x2", "x12", "x13", "x14"):
+        assert groups[("xshaper", device)] == "gm_i_gm_f"
     assert groups[("xshaper", "x3")] == "csa_bias_cr_amp"
     assert groups[("xshaper", "x4")] == "rest"
     assert groups[("xshaper", "x5")] == "rest"
-    assert groups[("xshaper", "x6")] == "gm_d"
 
 
 def test_extracted_groups_in_the_budget():

@@ -75,14 +75,16 @@ def extracted_groups(netlist):
     """Budget groups of the devices of an extracted csa and shaper, from the nets they join.
 
     An extracted block is flat and its devices are numbered, but its nets keep the schematic's
-    names (xgmd1/S1 as xgmd1_S1). In the CSA a PMOS gated by IN is the input device, and an
-    NMOS from OUT to IN or IPZ is Mf or a copy. In the shaper a device belongs to the unit
-    whose internal nets it touches.
+    names (xota/A as xota_A) where LVS could give them one. In the CSA a PMOS gated by IN is the
+    input device, and an NMOS from OUT to IN or IPZ is Mf or a copy. In the shaper the devices
+    joined by a unit's own nets form one piece: a piece on xota_ nets is the CR-stage amplifier,
+    and the identical gm units, whose own nets LVS leaves unnamed (net_...), are told apart by
+    the shaper nets they reach, V1 and IPZ for gm_d and SHOUT for gm_i and gm_f.
     """
-    groups = {}
-    block = None
     subcircuits = {line.split()[1].lower() for line in netlist.splitlines()
                    if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+    devices = []
+    block = None
     for line in netlist.splitlines():
         words = line.split()
         if not words:
@@ -99,29 +101,51 @@ def extracted_groups(netlist):
         if len(nodes) < 2:
             raise MeasurementError(f"unparsed device line: {line!r}")
         model, nodes = nodes[-1].lower(), nodes[:-1]
-        if model in subcircuits:
-            continue
-        device = words[0].lower()
+        if model not in subcircuits:
+            devices.append((block, words[0].lower(), model, nodes))
+
+    groups = {}
+    for block, device, model, nodes in devices:
         if block == "xcsa":
             kind = "csa_bias_cr_amp"
             if "pmos" in model and len(nodes) == 4 and nodes[1] == "IN" and "VDD" in (nodes[0], nodes[2]):
                 kind = "input"
             elif "nmos" in model and len(nodes) == 4 and {nodes[0], nodes[2]} in ({"OUT", "IN"}, {"OUT", "IPZ"}):
                 kind = "leakage_reset"
+            groups[(block, device)] = kind
+
+    # shaper pieces joined through the units' own nets
+    shaper = [(device, nodes) for block, device, _, nodes in devices if block == "xshaper"]
+    own = lambda node: re.match(r"(net_|xgm|xota_)", node, re.IGNORECASE) is not None
+    parent = {device: device for device, _ in shaper}
+
+    def root(device):
+        while parent[device] != device:
+            parent[device] = parent[parent[device]]
+            device = parent[device]
+        return device
+
+    first = {}
+    for device, nodes in shaper:
+        for node in nodes:
+            if own(node):
+                parent[root(device)] = root(first.setdefault(node, device))
+    reach = {}
+    for device, nodes in shaper:
+        reach.setdefault(root(device), set()).update(nodes)
+    for device, _ in shaper:
+        nets = reach[root(device)]
+        if not any(own(node) for node in nets):
+            kind = "rest"
+        elif any(node.lower().startswith("xota_") for node in nets):
+            kind = "csa_bias_cr_amp"
+        elif "IPZ" in nets and any(node.lower() == "v1" for node in nets):
+            kind = "gm_d"
+        elif "SHOUT" in nets:
+            kind = "gm_i_gm_f"
         else:
             kind = "rest"
-            for node in nodes:
-                prefix = node.split("_", 1)[0].lower()
-                if prefix == "xota":
-                    kind = "csa_bias_cr_amp"
-                elif re.fullmatch(r"xgmd\d+", prefix):
-                    kind = "gm_d"
-                elif re.fullmatch(r"xgm[if]\d*", prefix):
-                    kind = "gm_i_gm_f"
-                else:
-                    continue
-                break
-        groups[(block, device)] = kind
+        groups[("xshaper", device)] = kind
     return groups
 
 
