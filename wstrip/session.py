@@ -20,15 +20,14 @@ BASELINE_CYCLE = 2e-6
 # plain Newton goes first, because with the holder's capacitor drawn as four units stepping
 # alone failed at codes 20 and 24 at tt. Where Newton and stepping fail, the operating point
 # is the end of a 10 ms transient, ten times the start-up limit, and the bench's log names each
-# analysis that needed one. The first of those ramps the supplies over 1 ms in steps of 1 us,
-# because on one extraction of the blocks at ff_cold a transient from full supply in 5 us steps
-# stopped at its first time point.
+# analysis that needed one. A way that ramped the supplies over 1 ms left the trim's test
+# pulse without a peak in its window at ss_cold on the extracted blocks, so there is none.
 # A failed way leaves ngspice's state behind, from which every later way failed at its first
 # time point (a Cz slip at tt, code 18 after 17), so the circuit is reset, its parameters kept
 # and the code set again, before the next way.
 PLAIN_OPERATING_POINT = "optran 0 1 1 100n 10u 0"
-OPERATING_POINTS = (PLAIN_OPERATING_POINT, "optran 0 1 1 1u 10m 1m", "optran 1 1 1 5u 10m 0",
-                    "optran 0 0 0 5u 10m 0", "optran 0 0 0 2u 10m 0")
+OPERATING_POINTS = (PLAIN_OPERATING_POINT, "optran 1 1 1 5u 10m 0", "optran 0 0 0 5u 10m 0",
+                    "optran 0 0 0 2u 10m 0")
 
 
 def corner():
