@@ -19,15 +19,16 @@ BASELINE_CYCLE = 2e-6
 # ngspice did not fall back to its transient. Every node of the channel has a DC path. The
 # plain Newton goes first, because with the holder's capacitor drawn as four units stepping
 # alone failed at codes 20 and 24 at tt. Where Newton and stepping fail, the operating point
-# is the end of a 10 ms transient, ten times the start-up limit, and the bench's log names each
-# analysis that needed one. A way that ramped the supplies over 1 ms left the trim's test
-# pulse without a peak in its window at ss_cold on the extracted blocks, so there is none.
+# is the end of a transient of 3 ms, three times the start-up limit, or else of 10 ms, and the
+# bench's log names each analysis that needed one. At ss_cold on the extracted blocks every
+# analysis needs one, and the 3 ms way goes first to keep those runs short. A way that ramped
+# the supplies over 1 ms left the trim's test pulse without a peak in its window there.
 # A failed way leaves ngspice's state behind, from which every later way failed at its first
 # time point (a Cz slip at tt, code 18 after 17), so the circuit is reset, its parameters kept
 # and the code set again, before the next way.
 PLAIN_OPERATING_POINT = "optran 0 1 1 100n 10u 0"
-OPERATING_POINTS = (PLAIN_OPERATING_POINT, "optran 1 1 1 5u 10m 0", "optran 0 0 0 5u 10m 0",
-                    "optran 0 0 0 2u 10m 0")
+OPERATING_POINTS = (PLAIN_OPERATING_POINT, "optran 0 0 0 2u 3m 0", "optran 1 1 1 5u 10m 0",
+                    "optran 0 0 0 5u 10m 0", "optran 0 0 0 2u 10m 0")
 
 
 def corner():
