@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each design failure met while the channel was built, with its cause and its fix, first for
-the first cut, then for the second cut of the CSA and shaper, and then for the corner work on
-the trim, the buffer and the start-up. Unless another run is named, a figure is from the schematic at tt, in a run of the bench named
+the first cut, then for the second cut of the CSA and shaper, then for the corner work on
+the trim, the buffer and the start-up, and then for the layout. Unless another run is named, a figure is from the schematic at tt, in a run of the bench named
 beside it (signoff sim signoff/warden-strip.toml BENCH --corner tt) on the netlist of that
 time, which later changes may have moved. The figures of the present netlist are in the
 README's results.
@@ -727,8 +727,9 @@ Loop nodes of the CSA
    xmnc2 and xmpc2 they carry 67, 58 and 19 fF, and tt reads 5.05 % with every loop node at its
    estimate. The rest comes from OUT's 387 fF to ground, mostly the bottom plates of Cz and Cf,
    which the layout cannot remove. xrz is 20 um in place of 15 um, which moves the compensation
-   zero without touching the gain-bandwidth, and the row read 4.03 % at tt, 1.06 % at ss_hot,
-   0.52 % at ss_cold, 3.26 % at ff_cold and 3.96 % at ff_hot.
+   zero without touching the gain-bandwidth. The row then reads 4.03 % at tt, 1.06 % at ss_hot,
+   2.83 % at ss_cold, 3.26 % at ff_cold and 3.96 % at ff_hot (.ci/run on a clean clone of
+   commit eb32754).
 
 Operating points on the extracted blocks
    With the extracted shaper, gmin and source stepping failed at ss_cold in sh_step, and
@@ -738,7 +739,20 @@ Operating points on the extracted blocks
    at VREF). sh_step and csa_step now take that transient where Newton and stepping both fail.
    A transient alone, without the stepping, failed at ff_cold, where stepping converges. The
    channel's session keeps its 10 ms transient ways, and each bench's log records the analyses
-   that needed one.
+   that needed one. At ss_cold every analysis of the command benches needs one, which makes
+   them the longest runs of the sign-off, so a 3 ms transient is tried before the 10 ms ones
+   (about 3 minutes against 7 for one operating point). A way that ramped the supplies over
+   1 ms in 1 us steps left the trim's test pulse without a peak in its 7.5 us window at ss_cold
+   (clean-clone run of commit eb32754), and it was removed again.
+
+ENC groups on the extracted shaper
+   The enc bench's groups are found by instance names on the schematic. On the extraction the
+   devices are numbered, so they are found by the nets they join. The first rule took a gm unit
+   by its own net names, but LVS leaves the nets inside the eight identical units unnamed
+   (net_...), so the clean-clone run of commit eb32754 printed 0 e for gm_d and put the units in
+   the rest. Each unit is now the piece that its own nets join, told apart by the shaper nets it
+   reaches, and the enc bench at tt gives 182.5 e for gm_d and 163.6 e for gm_i and gm_f (signoff
+   sim, commit 3daafac).
 
 Fingers joined, and taken apart again
    Magic writes every finger as a transistor of its own, so the five blocks hold 1266

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work, the first cut was reviewed against its measured figures, and the revised plan was reviewed again. The table below is the result. Each finding keeps its number from the Design review of the first plan (R1 to R9), the Review of the first cut (R10 to R16) and the Review of the revised plan (R17 to R21). C1 and C2 are the two cases of a second review of the plan by the customer. The figures in the last column are from the schematic in the signoff run named in the README's results table, unless another run is named.
+The plan of the channel was reviewed before design work, the first cut was reviewed against its measured figures, and the revised plan was reviewed again. The table below is the result. Each finding keeps its number from the Design review of the first plan (R1 to R9), the Review of the first cut (R10 to R16) and the Review of the revised plan (R17 to R21). C1 and C2 are the two cases of a second review of the plan by the customer. The figures in the last column are from the schematic, with its estimated wire loads, in the signoff run of the working tree of commit 6c9d2b4, unless another run is named. The README's results give the figures of the extracted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,8 @@ The plan of the channel was reviewed before design work, the first cut was revie
    * - R16
      - Operating points rest on nodes of tens of gigaohms, so every bench took its operating point by a transient of up to 10 ms.
      - minor
-     - A diode-connected PMOS from the CSA output to IN gives IN a DC path. Power-on timers bypass the CSA's filters and speed up the holder's acquisition after the supply ramp. sh_step starts its gmin stepping from scratch. The design notes list the nodes that still need a transient start (none in the benches run).
-     - every deck and command bench at every corner. In the sign-off run no deck or command bench needed a transient operating point, and the function bench's supply ramp starts from a discharged channel. startup 320 to 710 us.
+     - A diode-connected PMOS from the CSA output to IN gives IN a DC path. Power-on timers bypass the CSA's filters and speed up the holder's acquisition after the supply ramp. The session and the step decks run ngspice's Newton first, then gmin and source stepping, and where both fail a transient of 3 ms (decks) or 10 ms (session), three to ten times the start-up limit. The design notes (Layout) list where the extracted blocks need it.
+     - every deck and command bench at every corner. On the schematic (commit 6c9d2b4) none needed a transient operating point. On the extracted blocks (clean-clone run of commit eb32754) csa_step and sh_step needed the 3 ms transient at ss_cold, and the command benches at ss_cold need the session's transient ways. The function bench's supply ramp starts from a discharged channel. startup 400 to 700 us on the extracted blocks.
    * - R17
      - With every gm ratio a count, the MIM corner alone fills the gain window.
      - blocking
