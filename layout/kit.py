@@ -159,7 +159,7 @@ class Mos:
     ((x0, y0), (x1, y1)) so that the block script can drop a via onto it.
     """
 
-    def __init__(self, cell, x, y, pcell="nmos", w="1u", l="0.5u", ng=1, x_reflection=False):
+    def __init__(self, cell, x, y, pcell="nmos", w="1u", l="0.5u", ng=1):
         self.device = device(pcell, w=w, l=l, ng=ng)
         self.reference = place(cell, self.device, x, y)
         strips = sorted(shapes(self.reference, "metal1"), key=lambda box: box[0][0])
