@@ -654,7 +654,9 @@ one row floorplan (layout/rows.py). Magic's extraction (``signoff extract``) is 
 layout/reduce.py before the channel's long transients: couplings under 0.5 fF become loads to
 ground on both of their nets, and the capacitance of each resistor body, which Magic leaves as an
 unconnected piece tied to 0 by 1e15 ohm, is shared between the resistor's two ends. Every
-capacitance of the extraction is kept, and so is every transistor as Magic writes it. Unless another run is named, figures in this section are
+capacitance of the extraction is kept. Fingers that Magic writes as identical parallel
+transistors (same nets in the same order, same width, length and junctions) become one instance
+with a multiplier; every other finger stays as Magic writes it. Unless another run is named, figures in this section are
 from ``signoff sim signoff/csa.toml csa_step`` or ``signoff sim signoff/shaper.toml sh_step`` on
 the reduced extraction of the working tree of the day.
 
@@ -763,5 +765,34 @@ Fingers joined, and taken apart again
    sim, reduced extraction with and without the join), and at ff_cold the channel's Newton and
    stepping failed with the joined CSA and converged with its fingers apart. The kit's model of
    a multi-finger device with given junctions therefore differs from its fingers taken apart,
-   and the cause was not looked into. The reduction keeps Magic's fingers, and CI takes the
-   longer runs.
+   and the cause was not looked into. The reduction then kept Magic's fingers, and CI took the
+   longer runs: 75 minutes for the clean-clone run of commit eb32754.
+
+Fingers as multipliers
+   The kit's transistor passes its m to the PSP model's multiplier, which scales currents,
+   charges and noise, and it divides the threshold and mobility mismatch by the square root of
+   m times the area, the spread of the mean of m fingers. A finger is therefore merged only into
+   copies that are the same in every net and parameter, with m = their count: the 1039
+   transistors of the five extractions become 396 instances, and the ends of each row and every
+   finger drawn the other way round stay apart. One instance with m=2 gave the same drain
+   current as two instances to six digits (ngspice op, tt). On the reduced extraction at tt the
+   figures did not move: csa_step 4.0289 % against 4.03 %, settle 0.1242 mV against 0.124 mV and
+   function 14.5453 mV/MIP against 14.55 mV/MIP (signoff sim with and without the merge), and
+   the function bench took 4.2 minutes against 9.7.
+
+Operating points at ss_cold with itl1
+   Newton, gmin and source stepping failed at ss_cold on the extracted blocks, and each operating
+   point of the command benches took the session's 3 ms transient, about 2 minutes. The transfer
+   bench, with five trim codes and nine charges each needing one, had not ended after signoff's
+   30 minutes in the clean-clone run of commit 3821b3f, so gain and linearity had no ss_cold
+   figure. ngspice's dynamic gmin stepping gives each step at most itl1 Newton iterations, 100 by
+   default. With itl1=1000 (an option of the simulator only, in every configuration and in the
+   session) and the merged fingers, the channel's operating point at ss_cold converges by gmin
+   stepping at codes 16, 21 and 24 in 11 to 16 s, to the state that the 3 ms transient reached
+   (the CSA output at 0.4607 V, VINR at 0.6114 V). With the fingers apart it still failed at
+   code 21, and at code 8 it fails with itl1 of 1000 or 5000, gmin of 1e-14 or abstol of 1e-13:
+   there the short transient leaves the CSA output at 1.074 V and VINR at 0.18 V, and the 3 ms
+   way stands in. The transfer bench at ss_cold now takes 6 minutes, two of its trim analyses
+   through the 3 ms way, and reads 14.67 mV/MIP and 1.35 % at code 21 (signoff sim, reduced
+   extraction with merged fingers). sh_step at ss_cold reads 1.73 % with no transient operating
+   point.

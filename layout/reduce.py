@@ -18,6 +18,41 @@ def value(text):
     return float(match.group(1)) * SUFFIX[match.group(2)]
 
 
+def merge_parallel(devices):
+    """Writes identical parallel transistors as one instance with m, the first one's name.
+
+    Magic writes every finger as a transistor of its own. Fingers with the same model, the same
+    drain, gate, source and bulk in that order, and the same parameters (width, length,
+    junctions) become one instance with m = their count, which the kit's model passes to its
+    multiplier: the same currents, charges and noise, and the kit scales the threshold mismatch
+    with m times the area, which is the spread of the fingers' mean. A finger drawn the other way
+    round, or with other junctions (the ends of a row), stays an instance of its own, so nothing
+    is averaged.
+    """
+    merged, order = {}, []
+    for line in devices:
+        words = line.split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if len(nodes) != 5 or "mos" not in nodes[4]:
+            order.append(line)
+            continue
+        if any(word.lower().startswith("m=") for word in words[1:]):
+            raise ValueError(f"a multiplier already: {line}")
+        key = tuple(words[1:])
+        if key not in merged:
+            merged[key] = [words[0], 0]
+            order.append(key)
+        merged[key][1] += 1
+    out = []
+    for item in order:
+        if isinstance(item, str):
+            out.append(item)
+        else:
+            name, count = merged[item]
+            out.append(" ".join((name,) + item + ((f"m={count}",) if count > 1 else ())))
+    return out
+
+
 def reduce(lines, ground="VSS", coupling=0.5e-15):
     """Returns the reduced netlist's lines.
 
@@ -25,7 +60,8 @@ def reduce(lines, ground="VSS", coupling=0.5e-15):
     unconnected (resistor bodies, tied to 0 by Rfloat) are removed: each one's capacitance is
     shared between the two nets that it couples to most, which are the ends of its resistor.
     Couplings under `coupling` become loads to ground on both of their nets, and the loads to
-    ground of each net are summed into one capacitor.
+    ground of each net are summed into one capacitor. Identical parallel fingers become one
+    instance with a multiplier (merge_parallel).
     """
     head, devices, tail = [], [], []
     caps = defaultdict(float)
@@ -57,6 +93,7 @@ def reduce(lines, ground="VSS", coupling=0.5e-15):
     if not head or not tail:
         raise ValueError("no subcircuit in the netlist")
 
+    devices = merge_parallel(devices)
     used = {word for line in devices for word in line.split()[1:]}
     if floating & used:
         raise ValueError(f"a tied piece feeds a device: {sorted(floating & used)}")

@@ -68,3 +68,28 @@ def test_value_units():
     with pytest.raises(ValueError):
         value("fF")
 
+
+
+FINGERS = """* cell, extracted by Magic
+.subckt cell A B OUT VSS
+X0 OUT A VSS VSS sg13_lv_nmos ad=0.3p pd=2u as=0.5p ps=3u w=1u l=0.5u
+X1 OUT A VSS VSS sg13_lv_nmos ad=0.3p pd=2u as=0.3p ps=2u w=1u l=0.5u
+X2 VSS A OUT VSS sg13_lv_nmos ad=0.3p pd=2u as=0.3p ps=2u w=1u l=0.5u
+X3 OUT A VSS VSS sg13_lv_nmos ad=0.3p pd=2u as=0.3p ps=2u w=1u l=0.5u
+X4 A B VSS rppd l=78u w=0.5u
+X5 A B VSS rppd l=78u w=0.5u
+.ends cell""".splitlines()
+
+
+def test_identical_fingers_take_a_multiplier():
+    devices = [line for line in reduce(FINGERS) if line.startswith("X")]
+    # X1 and X3 are the same finger; the end finger X0, the flipped X2 and the resistors stay
+    assert "X1 OUT A VSS VSS sg13_lv_nmos ad=0.3p pd=2u as=0.3p ps=2u w=1u l=0.5u m=2" in devices
+    assert len(devices) == 5
+    assert not any(line.startswith("X3") for line in devices)
+    assert sum(line.startswith(("X0", "X2", "X4", "X5")) for line in devices) == 4
+
+
+def test_a_given_multiplier_fails():
+    with pytest.raises(ValueError):
+        reduce(FINGERS[:2] + ["X9 OUT A VSS VSS sg13_lv_nmos w=1u l=0.5u m=2"] + FINGERS[2:])

@@ -7,7 +7,11 @@ from . import bench, measure, trim
 from .ngspice import Ngspice, SimulationError, spiceinit_lines
 
 ROOT = Path(__file__).resolve().parents[1]
-OPTIONS = ".option method=gear reltol=1e-4 maxord=2"
+# itl1=1000: up to 1000 Newton iterations at each gmin step. With the default 100, Newton,
+# gmin and source stepping all failed at ss_cold on the extracted blocks, and each operating
+# point took a 3 ms transient; with 1000 the dynamic gmin stepping converges there to the
+# state that the transient reached
+OPTIONS = ".option method=gear reltol=1e-4 maxord=2 itl1=1000"
 TRIM_TARGET = 1.5e-6
 TEST_PULSE_TIME = 2e-6
 TEST_PULSE_WIDTH = 10e-6
@@ -20,8 +24,8 @@ BASELINE_CYCLE = 2e-6
 # plain Newton goes first, because with the holder's capacitor drawn as four units stepping
 # alone failed at codes 20 and 24 at tt. Where Newton and stepping fail, the operating point
 # is the end of a transient of 3 ms, three times the start-up limit, or else of 10 ms, and the
-# bench's log names each analysis that needed one. At ss_cold on the extracted blocks every
-# analysis needs one, and the 3 ms way goes first to keep those runs short. A way that ramped
+# bench's log names each analysis that needed one. The 3 ms way goes first to keep such runs
+# short (at ss_cold on the extracted blocks, before itl1 was raised). A way that ramped
 # the supplies over 1 ms left the trim's test pulse without a peak in its window there.
 # A failed way leaves ngspice's state behind, from which every later way failed at its first
 # time point (a Cz slip at tt, code 18 after 17), so the circuit is reset, its parameters kept
