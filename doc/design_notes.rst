@@ -796,3 +796,18 @@ Operating points at ss_cold with itl1
    through the 3 ms way, and reads 14.67 mV/MIP and 1.35 % at code 21 (signoff sim, reduced
    extraction with merged fingers). sh_step at ss_cold reads 1.73 % with no transient operating
    point.
+
+Operating points at ff_cold with merged fingers
+   With the fingers merged, Newton and stepping fail at ff_cold, where they converged with the
+   fingers apart (codes 8 and 24 in a diagnostic script, fingers apart: 0.8436 V at the CSA
+   output and 0.9432 V at VINR; merged: a fallback that leaves the CSA output at 1.137 V). itl1 of
+   300 or 1000, gmin of 1e-13 and rshunt of 1e13 ohm did not change that at code 8. The 3 ms
+   transient reaches the same state as Newton with the fingers apart (0.8436 V, 0.9432 V). In the
+   clean-clone run of commit 5e02592 every analysis at ff_cold therefore took the 3 ms way after a
+   failed Newton, and the transfer bench at ff_cold took 15 minutes, the longest run of the
+   sign-off. Nodesets from the first transient operating point, given to every later deck of the
+   bench, did not let Newton converge at the next code (signoff sim of transfer at ff_cold), and
+   were dropped. Since a failed Newton with its stepping took 30 to 40 s and the 3 ms way about
+   20 s, the session now tries Newton and stepping last once they have failed at two analyses in
+   a row. Why Newton fails on one form of the same circuit and not on the other was not found;
+   both forms fail at one corner each.

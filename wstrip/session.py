@@ -30,9 +30,14 @@ BASELINE_CYCLE = 2e-6
 # A failed way leaves ngspice's state behind, from which every later way failed at its first
 # time point (a Cz slip at tt, code 18 after 17), so the circuit is reset, its parameters kept
 # and the code set again, before the next way.
+# Once Newton and stepping have failed at two analyses in a row, the process tries them last:
+# at ff_cold on the extracted blocks with merged fingers they failed at every analysis, and each
+# failure took 30 to 40 s before the 3 ms way, which took about 20 s.
 PLAIN_OPERATING_POINT = "optran 0 1 1 100n 10u 0"
 OPERATING_POINTS = (PLAIN_OPERATING_POINT, "optran 0 0 0 2u 3m 0", "optran 1 1 1 5u 10m 0",
                     "optran 0 0 0 5u 10m 0", "optran 0 0 0 2u 10m 0")
+PLAIN_FAILURES_BEFORE_LAST = 2
+_plain_failures = 0
 
 
 def corner():
@@ -71,8 +76,13 @@ class Session:
 
     def analysis(self, text):
         """Runs an analysis; its operating point must be found (see OPERATING_POINTS)."""
+        global _plain_failures
         failures = []
-        for way in OPERATING_POINTS:
+        ways = OPERATING_POINTS
+        # a transient with uic takes no operating point
+        if _plain_failures >= PLAIN_FAILURES_BEFORE_LAST and not text.endswith(" uic"):
+            ways = OPERATING_POINTS[1:] + OPERATING_POINTS[:1]
+        for way in ways:
             self.ng.command(way)
             try:
                 lines = self.ng.command(text)
@@ -84,6 +94,10 @@ class Session:
                 continue
             transient = any("transient op started" in line.lower() for line in lines)
             if transient and way == PLAIN_OPERATING_POINT:
+                _plain_failures += 1
+                if _plain_failures == PLAIN_FAILURES_BEFORE_LAST:
+                    print(f"Newton and stepping failed at {_plain_failures} analyses in a row, "
+                          "and are tried last from now on", flush=True)
                 failures.append(f"{way}: stepping failed and ngspice fell back to a transient")
                 self._restart()
                 continue
@@ -92,7 +106,9 @@ class Session:
                 failures.append(f"{way}: the transient operating point did not finish")
                 self._restart()
                 continue
-            if way != PLAIN_OPERATING_POINT:
+            if way == PLAIN_OPERATING_POINT:
+                _plain_failures = 0
+            else:
                 print(f"operating point of '{text}' by '{way}', after {len(failures)} other ways",
                       flush=True)
             return lines

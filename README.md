@@ -60,7 +60,7 @@ The ENC shares that the enc bench prints at tt are 172.8 e for the leakage and r
 
 ## Layout
 
-The CSA, the shaper, the shaping-time DAC, the hold and the output buffer are drawn by one gdstk script each in layout/, from device cells of the kit's PCells exported through KLayout. Each block is DRC clean in the kit's KLayout deck and matches its schematic in LVS (Magic and netgen, through signoff). The channel's rows and the stability rows simulate Magic's extraction of each drawn block, reduced by layout/reduce.py (capacitance only, every capacitance kept). The injector has no layout yet and stays a schematic.
+The CSA, the shaper, the shaping-time DAC, the hold and the output buffer are drawn by one gdstk script each in layout/, from device cells of the kit's PCells exported through KLayout. Each block is DRC clean in the kit's KLayout deck and matches its schematic in LVS (Magic and netgen, through signoff). The channel's rows and the stability rows simulate Magic's extraction of each drawn block, reduced by layout/reduce.py (capacitance only, every capacitance kept, identical parallel fingers written as one instance with a multiplier). The injector has no layout yet and stays a schematic.
 
 | Block | Script | Area (um2) | Size (um) | Matching |
 |---|---|---|---|---|
