@@ -24,7 +24,7 @@ function: gmid
 # KLayout in a new HOME wants its own folder before parallel runs start
 layout:
 	mkdir -p $(HOME)/.klayout
-	$(MAKE) -j 3 $(DRAWN:%=build/gds/%.gds)
+	$(MAKE) -j 5 $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/kit.py layout/rows.py layout/pcell.py
 	$(PYTHON) layout/$*.py
