@@ -778,7 +778,11 @@ Fingers as multipliers
    current as two instances to six digits (ngspice op, tt). On the reduced extraction at tt the
    figures did not move: csa_step 4.0289 % against 4.03 %, settle 0.1242 mV against 0.124 mV and
    function 14.5453 mV/MIP against 14.55 mV/MIP (signoff sim with and without the merge), and
-   the function bench took 4.2 minutes against 9.7.
+   the function bench took 4.2 minutes against 9.7. The mismatch samples draw anew, since a
+   merged instance takes one draw where its fingers took one each: in the clean-clone run of
+   commit 355cbc0 the ten transfer samples read 14.31 to 14.89 mV/MIP and 0.17 to 1.54 %, and
+   the baseline sigma 4.58 mV, against 14.39 to 14.72 mV/MIP, 0.31 to 1.15 % and 4.37 mV with
+   the fingers apart (commit eb32754).
 
 Operating points at ss_cold with itl1
    Newton, gmin and source stepping failed at ss_cold on the extracted blocks, and each operating
@@ -809,5 +813,7 @@ Operating points at ff_cold with merged fingers
    bench, did not let Newton converge at the next code (signoff sim of transfer at ff_cold), and
    were dropped. Since a failed Newton with its stepping took 30 to 40 s and the 3 ms way about
    20 s, the session now tries Newton and stepping last once they have failed at two analyses in
-   a row. Why Newton fails on one form of the same circuit and not on the other was not found;
+   a row. The transfer bench at ff_cold then took 8.2 minutes alone with the same figures
+   (15.5515 mV/MIP, 0.6463 %; signoff sim) and 7.5 minutes in the clean-clone run of commit
+   355cbc0. Why Newton fails on one form of the same circuit and not on the other was not found;
    both forms fail at one corner each.
