@@ -91,7 +91,7 @@ The plan of the channel was reviewed before design work, the first cut was revie
      - Operating points rest on nodes of tens of gigaohms, so every bench took its operating point by a transient of up to 10 ms.
      - minor
      - A diode-connected PMOS from the CSA output to IN gives IN a DC path. Power-on timers bypass the CSA's filters and speed up the holder's acquisition after the supply ramp. The session and the step decks run ngspice's Newton first, then gmin and source stepping, and where both fail a transient of 3 ms (decks) or 10 ms (session), three to ten times the start-up limit. The design notes (Layout) list where the extracted blocks need it.
-     - every deck and command bench at every corner. On the schematic (commit 6c9d2b4) none needed a transient operating point. On the extracted blocks (clean-clone run of commit eb32754) csa_step and sh_step needed the 3 ms transient at ss_cold, and the command benches at ss_cold needed the session's transient ways. With merged fingers and itl1=1000 (commit 5e02592) Newton and stepping converge at ss_cold except at trim code 8, and fail at ff_cold, where every analysis takes the 3 ms way (design notes, Layout). The function bench's supply ramp starts from a discharged channel. startup 400 to 700 us on the extracted blocks.
+     - every deck and command bench at every corner. On the schematic (commit 6c9d2b4) none needed a transient operating point. On the extracted blocks (clean-clone run of commit eb32754) csa_step and sh_step needed the 3 ms transient at ss_cold, and the command benches at ss_cold needed the session's transient ways. With merged fingers and itl1=1000 (commit 5e02592) Newton and stepping converge at ss_cold but for two of each trim's analyses (code 8 among them), and fail at ff_cold, where every analysis takes the 3 ms way (design notes, Layout). The function bench's supply ramp starts from a discharged channel. startup 400 to 700 us on the extracted blocks.
    * - R17
      - With every gm ratio a count, the MIM corner alone fills the gain window.
      - blocking

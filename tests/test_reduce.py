@@ -69,7 +69,6 @@ def test_value_units():
         value("fF")
 
 
-
 FINGERS = """* cell, extracted by Magic
 .subckt cell A B OUT VSS
 X0 OUT A VSS VSS sg13_lv_nmos ad=0.3p pd=2u as=0.5p ps=3u w=1u l=0.5u

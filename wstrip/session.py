@@ -9,8 +9,9 @@ from .ngspice import Ngspice, SimulationError, spiceinit_lines
 ROOT = Path(__file__).resolve().parents[1]
 # itl1=1000: up to 1000 Newton iterations at each gmin step. With the default 100, Newton,
 # gmin and source stepping all failed at ss_cold on the extracted blocks, and each operating
-# point took a 3 ms transient; with 1000 the dynamic gmin stepping converges there to the
-# state that the transient reached
+# point took a 3 ms transient; with 1000 and the merged fingers the dynamic gmin stepping
+# converges there at most codes, to the state that the transient reached (two of each trim's
+# analyses at ss_cold still need the transient, and at ff_cold every analysis does)
 OPTIONS = ".option method=gear reltol=1e-4 maxord=2 itl1=1000"
 TRIM_TARGET = 1.5e-6
 TEST_PULSE_TIME = 2e-6
