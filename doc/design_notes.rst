@@ -430,11 +430,13 @@ Unit current
    gm follows I/T and the triode degeneration follows the mobility and Ib Rb, with Rb of rhigh,
    whose resistance falls with temperature. The unit current now comes from a weak-inversion
    PTAT generator (1:8 pair over an rhigh resistor), so Ib Rb follows absolute temperature at
-   every rhigh corner and the pair's gm moves little. A sink taken from IBSH holds a start node
-   low while the generator carries no current and turns a start device on, and the generator's
-   own copy turns it off once it runs. The trimmed codes at commit 8eea866 were 14 at tt, 26 at
-   ss_hot, 20 at ss_cold, 4 at ff_cold and 9 at ff_hot (tpeak). Most of the remaining spread is
-   rhigh's process corner in the unit current, which the trim takes up.
+   every rhigh corner and the pair's gm moves far less than at a fixed current, but not so
+   little that one code holds the peaking time over supply and temperature (README, Trim). A
+   sink taken from IBSH holds a start node low while the generator carries no current and turns
+   a start device on, and the generator's own copy turns it off once it runs. The trimmed codes
+   at commit 8eea866 were 14 at tt, 26 at ss_hot, 20 at ss_cold, 4 at ff_cold and 9 at ff_hot
+   (tpeak). Most of the remaining spread is rhigh's process corner in the unit current, which the
+   trim takes up.
 
 Code law
    With 5 fixed units and a binary code, one step was about 10 % at the cold corners' codes 4

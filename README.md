@@ -77,7 +77,7 @@ The areas are signoff's figures (CELL.area_um2) in the run of the results above.
 | Pin | Kind | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IN | analog input | strip, 5 pF and 1 nA in the benches |
+| IN | analog input | strip, 5 pF; its leakage (1 nA in the benches) must flow into IN, since leakage drawn out of IN rails the CSA |
 | OUT | analog output | read bus, high impedance unless RD is high |
 | VREF | bias input | baseline reference, about VDD/2 |
 | IBCSA, IBSH, IBBUF, IBINJ | bias inputs | bench reference currents |
@@ -89,7 +89,7 @@ The areas are signoff's figures (CELL.area_um2) in the run of the results above.
 
 ## Trim
 
-The production trim is wstrip.trim. With the injector on at TPC 10, a test pulse is injected and the peaking time of the shaper output is measured at two codes. Each code step multiplies the shaping current by nearly the same ratio (1.7 to 3.8 % at tt), and log tpeak is close to a straight line in the code. The code for 1.5 us is predicted from the two points, and its neighbours are measured until the code nearest 1.5 us is bracketed. Every command bench runs this search in its own ngspice process before it measures.
+The production trim is wstrip.trim. With the injector on at TPC 10, a test pulse is injected and the peaking time of the shaper output is measured at two codes. Each code step multiplies the shaping current by nearly the same ratio (1.7 to 3.8 % at tt), and log tpeak is close to a straight line in the code. The code for 1.5 us is predicted from the two points, and its neighbours are measured until the code nearest 1.5 us is bracketed. Every command bench runs this search in its own ngspice process before it measures. A code holds the peaking time only at the supply and temperature at which it was trimmed, so the trim is repeated whenever either moves.
 
 ## Use
 
