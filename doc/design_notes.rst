@@ -685,9 +685,16 @@ NBL.a at the NWell ties
 
 Latch-up spacing
    With taps at the row ends only, active area lay more than 20 um from a tie (LU.a, LU.b) in
-   the long rows of 8 um devices and beside the 32 um tall loads of the gm units. Every row now
-   sits on a full-length ptap1 or ntap1 strip, and tall PMOS devices have full-height ntap1
-   strips beside them.
+   the long rows of 8 um devices and beside the 32 um tall loads of the gm units. Every row of
+   the CSA now sits on a full-length ptap1 or ntap1 strip, and tall PMOS devices have
+   full-height ntap1 strips beside them.
+
+   LU.b holds for each part of N+ Activ, not only for the end of a device nearest a tie. Parts
+   lay beyond 20 um at the tops of the CSA's 20 um and 30 um tall nmos, and in the shaper in
+   the gm tails, the bias diode, the CX gate devices and the holder's 40 um and 32 um long
+   sinks, whose small ptap1 sat at one corner. The CSA's two tall nmos now have a full-height
+   ptap1 column beside them, the shaper's ptap1 are as tall as the devices they flank, and the
+   two long sinks have a ptap1 under their source bar.
 
 Narrow fingers
    For devices of 0.15 to 0.22 um width, kit.Mos laid the gate strap within 0.15 um of the

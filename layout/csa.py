@@ -71,11 +71,17 @@ def cap(side, top, bottom):
     return ("cap", side, top, bottom)
 
 
+def tie(height):
+    """A column of the row's own tap beside a device too tall for the strips to reach."""
+    return ("tie", height)
+
+
 def row(items, y, tap=None, over=False):
     """Places items left to right above a tap strip; returns their terminals and the row's top.
 
     Every row of transistors lies on a strip of ptap1 (or ntap1 in an NWell) so that no active
-    area is more than 20 um from a tie (LU.a, LU.b); `over` adds a second strip above a tall row.
+    area is more than 20 um from a tie (LU.a, LU.b); `over` adds a second strip above a tall row,
+    and a `tie` item stands beside a device whose top is still too far from both.
     """
     terminals, references = [], []
     y = snap(y)
@@ -109,6 +115,13 @@ def row(items, y, tap=None, over=False):
             references.append(reference)
             (_, _), (right, ry1) = reference.bounding_box()
             top = max(top, ry1)
+        elif kind == "tie":
+            _, length = item
+            reference = place(cell, device(tap, w="1u", l=f"{length}u"), x, y)
+            terminals.append((net, "metal1", *centre(shapes(reference, "metal1")[0])))
+            references.append(reference)
+            (_, _), (right, ty1) = reference.bounding_box()
+            top = max(top, ty1)
         elif kind == "cap":
             _, side, top_net, bottom = item
             reference = place(cell, device("cmim", w=f"{side}u", l=f"{side}u"), x, y)
@@ -241,6 +254,7 @@ top = channel(terminals, top)
 # and the one below
 terminals, top = row([
     mos("nmos", "10u", "1u", "d1", "vnc", "fold"),
+    tie(20),
     mos("nmos", "20u", "2u", "x", "vnc", "fold2"),
     mos("nmos", "2u", "0.5u", "h", "x", "VSS"),
     cap(36.5, "x", "xn"),
@@ -250,6 +264,7 @@ terminals, top = row([
     res("rppd", 1, 20, 1, "x", "z"),
     cap(40.8, "z", "OUT"),
     mos("nmos", "30u", "1u", "vg", "vg", "s"),
+    tie(30),
     mos("nmos", "0.25u", "1u", "VR", "vncd", "rf"),
     mos("nmos", "0.22u", "8u", "vncd", "vncd", "VSS"),
     mos("nmos", "0.5u", "2u", "POR", "T", "VSS"),

@@ -71,16 +71,19 @@ class Layout:
         if pcell == "pmos":
             self.wells.append((bx0, by0, bx1, by1))
         if tie:
-            # a long pmos gets an NWell tie under its source bar, for LU.a
-            assert pcell == "pmos" and s == "VDD"
+            # a long device gets a tie under its source bar: an NWell tie for LU.a, a
+            # substrate tie for LU.b
+            assert (pcell, s) in (("pmos", "VDD"), ("nmos", "VSS"))
             (ax0, ay0), (ax1, _) = transistor.activ
             width = snap(ax1 - sx0 - 0.3)
-            reference = gdstk.Reference(device("ntap1", w=f"{width}u", l="0.78u"))
+            pcell_tie = "ntap1" if pcell == "pmos" else "ptap1"
+            reference = gdstk.Reference(device(pcell_tie, w=f"{width}u", l="0.78u"))
             reference.origin = (sx0 - 0.08, sy0 - 0.96)
             self.cell.add(reference)
             rect(cell, "metal1", sx0, sy0 - 0.5, sx0 + 0.5, sy0)
-            (tx0, ty0), (tx1, ty1) = reference.bounding_box()
-            self.wells.append((tx0, ty0, tx1, ty1))
+            if pcell == "pmos":
+                (tx0, ty0), (tx1, ty1) = reference.bounding_box()
+                self.wells.append((tx0, ty0, tx1, ty1))
         self.top = max(self.top, by1, gy1 + 0.3)
         return xd + 0.4 - x
 
@@ -231,10 +234,11 @@ def key(net):
 def gm_rows(name, inp, inn, out):
     local = {n: f"{n}@{name}" for n in ("D1", "S1", "S2", "G", "G2", "M")}
     d1, s1, s2, g, g2, m = (local[n] for n in ("D1", "S1", "S2", "G", "G2", "M"))
-    tails = [("tap", "VSS"),
+    # ties as tall as the tails, for LU.b
+    tails = [("tap", "VSS", 15.2),
              ("mos", "nmos", "15.2u", "16u", s1, "NB", "VSS"),
              ("mos", "nmos", "15.2u", "16u", s2, "NB", "VSS"),
-             ("tap", "VSS")]
+             ("tap", "VSS", 15.2)]
     triodes = [("tap", "VSS"),
                ("mos", "nmos", "4.2u", "20u", s1, g, m),
                ("mos", "nmos", "4.2u", "20u", s2, g, m),
@@ -293,7 +297,7 @@ BIAS = [("tap", "VDD", 8),
         ("tap", "VDD", 8),
         ("mos", "pmos", "4u", "4u", "IFIX", "IFIX", "VDD"),
         ("mos", "pmos", "4u", "4u", "NF", "IFIX", "VDD"),
-        ("tap", "VSS"),
+        ("tap", "VSS", 24),
         ("mos", "nmos", "24u", "16u", "NB", "NB", "VSS"),
         ("mos", "nmos", "2u", "4u", "NF", "NF", "VSS"),
         ("tap", "VSS")]
@@ -303,12 +307,12 @@ HOLDER = [("tap", "VSS"),
           ("mos", "nmos", "1.25u", "4u", "hold_NH", "hold_NH", "VSS"),
           ("mos", "nmos", "4u", "8u", "hold_D1", "SHOUT", "hold_TH"),
           ("mos", "nmos", "4u", "8u", "hold_X", "VREF", "hold_TH"),
-          ("mos", "nmos", "0.5u", "40u", "hold_TH", "hold_NH", "VSS"),
+          ("mos", "nmos", "0.5u", "40u", "hold_TH", "hold_NH", "VSS", 1, True),
           ("tap", "VSS"),
           ("mos", "nmos", "1.25u", "4u", "hold_TH", "hold_NH", "hold_TS"),
           ("mos", "nmos", "0.5u", "0.5u", "hold_TS", "hold_POR", "VSS"),
           ("mos", "nmos", "1.25u", "4u", "hold_H", "hold_NH", "VSS"),
-          ("mos", "nmos", "1u", "32u", "IPZ", "NF", "VSS"),
+          ("mos", "nmos", "1u", "32u", "IPZ", "NF", "VSS", 1, True),
           ("tap", "VSS"),
           ("mos", "nmos", "0.5u", "2u", "hold_POR", "hold_T", "VSS"),
           ("res", "rhigh", 52, "VDD", "hold_S", 3),
@@ -336,8 +340,9 @@ HOLDER_CAPS = [("mim", 57.7, "hold_H", "hold_X")] * 4 + [("mim", 64, "hold_T", "
 # c2 and c_i with its gate capacitance and resistor
 C2 = [("mim", 25.82, "V1", "IPZ")]
 CI = [("mim", 36.5, "SHOUT", "CX")]
-CIG = ([("tap", "VSS")] + [("mos", "nmos", "10u", "7u", "VSS", "CX", "VSS")] * 4) * 7 + \
-    [("tap", "VSS"), ("res", "rhigh", 735, "VDD", "CX", 29), ("tap", "VSS")]
+# ties as tall as the 10 um devices, for LU.b
+CIG = ([("tap", "VSS", 10)] + [("mos", "nmos", "10u", "7u", "VSS", "CX", "VSS")] * 4) * 7 + \
+    [("tap", "VSS", 10), ("res", "rhigh", 735, "VDD", "CX", 29), ("tap", "VSS")]
 
 
 def main():
