@@ -36,8 +36,9 @@ xsh ipz vinr vref itc ifix shout vdd 0 shaper
 .options method=gear reltol=1e-4
 .control
 * newton, then gmin and source stepping, then a 3 ms transient, three times the start-up
-* limit, because on the extracted csa stepping failed at ss_cold
-optran 0 1 1 1u 3m 0
+* limit, because on the extracted csa stepping failed at ss_cold; the transient takes 10 us
+* steps, since in 1 us steps it stopped at ff_cold on a step too small
+optran 0 1 1 10u 3m 0
 save v(out)
 tran 1n 7u 0 2n
 * the overshoot is measured from this file by benches/post.py
