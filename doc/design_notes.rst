@@ -791,7 +791,18 @@ Fingers as multipliers
    merged instance takes one draw where its fingers took one each: in the clean-clone run of
    commit 355cbc0 the ten transfer samples read 14.31 to 14.89 mV/MIP and 0.17 to 1.54 %, and
    the baseline sigma 4.58 mV, against 14.39 to 14.72 mV/MIP, 0.31 to 1.15 % and 4.37 mV with
-   the fingers apart (commit eb32754).
+   the fingers apart (commit eb32754). With the substrate ties of LU.b (Latch-up spacing), the
+   clean-clone run of commit eb51f83 read 14.31 to 14.68 mV/MIP, 0.14 to 1.12 % and 4.58 mV;
+   why those draws moved with the layout was not looked into.
+
+The transient operating point of csa_step at ff_cold
+   On the extraction with the substrate ties of LU.b, csa_step gave no value at ff_cold in the
+   clean-clone run of commit c26dacc: Newton and stepping failed, and the 3 ms transient that
+   stands in for them, in steps of 1 us, stopped on a time step too small. The CSA with ties
+   beside the shaper without them converged in the same steps, and so did the reverse (copies
+   of the run's deck). With steps of 10 us the transient converges, and csa_step reads 4.03 % at tt, 1.07 % at ss_hot, 2.87 % at
+   ss_cold, 3.25 % at ff_cold and 3.97 % at ff_hot (clean-clone run of commit eb51f83, reduced
+   extraction).
 
 Operating points at ss_cold with itl1
    Newton, gmin and source stepping failed at ss_cold on the extracted blocks, and each operating

@@ -19,14 +19,14 @@ Every device is sg13_lv MOS, rppd, rhigh or cap_cmim from the IHP SG13G2 kit, an
 
 ## Results
 
-Figures of the extracted layouts of the CSA, the shaper, the shaping-time DAC, the hold and the output buffer (Magic's extraction, reduced by layout/reduce.py), with the injector as a schematic, from `.ci/run` on a clean clone of commit 355cbc0 (2026-12-24, 8 cores, 40 minutes: gm/ID tables, layouts, extraction and pytest 3.3 minutes, signoff/csa.toml 1.1 minutes, signoff/shaper.toml 4.1 minutes, the channel's rows in signoff/warden-strip.toml 26 minutes and its planted fault 5.5 minutes). The run ended SIGNOFF PASS for csa and shaper and SIGNOFF OPEN for warden-strip, whose misses are all in signoff/pending. signoff prints the channel's rows as met "on the schematic", because the injector in their benches has no layout; every other block in them is extracted. The corners are the configuration's (tt, ss_hot, ss_cold, ff_cold, ff_hot). No model is built, so no figure is from the model.
+Figures of the extracted layouts of the CSA, the shaper, the shaping-time DAC, the hold and the output buffer (Magic's extraction, reduced by layout/reduce.py), with the injector as a schematic, from `.ci/run` on a clean clone of commit eb51f83 (2026-12-25, 8 cores, 47 minutes: gm/ID tables, layouts, extraction and pytest 3 minutes, signoff/csa.toml 1.6 minutes, signoff/shaper.toml 5.5 minutes, the channel's rows in signoff/warden-strip.toml 33 minutes and its planted fault 4.3 minutes). The run ended SIGNOFF PASS for csa and shaper and SIGNOFF OPEN for warden-strip, whose misses are all in signoff/pending. signoff prints the channel's rows as met "on the schematic", because the injector in their benches has no layout; every other block in them is extracted. The corners are the configuration's (tt, ss_hot, ss_cold, ff_cold, ff_hot). No model is built, so no figure is from the model.
 
 | Row | Limit | tt | Other corners | Status |
 |---|---|---|---|---|
 | function at typical (read gain, mV/MIP) | 13.5 to 16.5 | 14.55 | | met |
 | function at every corner (mV/MIP) | 13.5 to 16.5 | 14.55 | 13.83 at ss_hot, 14.41 at ss_cold, 15.42 at ff_cold, 14.62 at ff_hot | met |
 | held gain after trim (mV/MIP) | 13.5 to 16.5 | 14.55 | 13.78 at ss_hot, 14.67 at ss_cold, 15.55 at ff_cold, 14.39 at ff_hot | met |
-| ENC at 5 pF and 1 nA (e- rms) | 400 or less | 368.7 | 414.4 at ss_hot, 308.8 at ss_cold, 326.8 at ff_cold, 440.2 at ff_hot | missed at ss_hot and ff_hot, pending |
+| ENC at 5 pF and 1 nA (e- rms) | 400 or less | 368.7 | 414.4 at ss_hot, 308.9 at ss_cold, 326.8 at ff_cold, 440.2 at ff_hot | missed at ss_hot and ff_hot, pending |
 | peaking time after trim (us) | 1.455 to 1.545 | 1.482 (code 15) | 1.503 at ss_hot, 1.493 at ss_cold, 1.481 at ff_cold, 1.497 at ff_hot | met |
 | nonlinearity over +/-13 MIPs (% of full scale) | 3 or less | 0.82 | 2.40 at ss_hot, 1.35 at ss_cold, 0.65 at ff_cold, 3.70 at ff_hot | missed at ff_hot, pending |
 | settling 30 ns into the slot (mV) | 0.4 or less | 0.124 | 0.156 at ss_hot, 0.251 at ss_cold, 0.167 at ff_cold, 0.162 at ff_hot | met |
@@ -34,17 +34,17 @@ Figures of the extracted layouts of the CSA, the shaper, the shaping-time DAC, t
 | power at typical (uW) | 500 or less | 328.9 | tt only | met |
 | shortest peaking time of the code (us) | 1.0 or less | 0.961 | tt only | met |
 | longest peaking time of the code (us) | 2.2 or more | 2.387 | tt only | met |
-| CSA step overshoot (%), signoff/csa.toml | 5 or less | 4.03 | 1.06 at ss_hot, 2.87 at ss_cold, 3.25 at ff_cold, 3.96 at ff_hot | met (SIGNOFF PASS) |
-| shaper step overshoot (%), signoff/shaper.toml | 5 or less | 2.24 | 2.43 at ss_hot, 1.73 at ss_cold, 2.97 at ff_cold, 2.95 at ff_hot | met (SIGNOFF PASS) |
+| CSA step overshoot (%), signoff/csa.toml | 5 or less | 4.03 | 1.07 at ss_hot, 2.87 at ss_cold, 3.25 at ff_cold, 3.97 at ff_hot | met (SIGNOFF PASS) |
+| shaper step overshoot (%), signoff/shaper.toml | 5 or less | 2.24 | 2.43 at ss_hot, 1.73 at ss_cold, 2.95 at ff_cold, 2.95 at ff_hot | met (SIGNOFF PASS) |
 | buffer step overshoot (%) | 5 or less | 0.90 | 0.59 to 0.71 | met |
 | start-up after a 10 us supply ramp, CSA and held baseline (us) | 1000 or less | 500 | 700 at ss_hot, 320 at ss_cold, 440 at ff_cold, 400 at ff_hot | met |
 | model against the transistors (%) | 3 or less | | | no model yet, pending |
-| held gain, 10 mismatch samples at tt (mV/MIP) | 13.5 to 16.5 | 14.31 to 14.89 | | met (project's own row) |
-| nonlinearity, 10 mismatch samples at tt (%) | 3 or less | 0.17 to 1.54 | | met (project's own row) |
+| held gain, 10 mismatch samples at tt (mV/MIP) | 13.5 to 16.5 | 14.31 to 14.68 | | met (project's own row) |
+| nonlinearity, 10 mismatch samples at tt (%) | 3 or less | 0.14 to 1.12 | | met (project's own row) |
 | peaking time at test charges of 1 and 13 MIPs, both edges, against 5 MIPs (%) | 1 or less | 2.96 | 12.97 at ss_hot, 17.15 at ss_cold, 6.29 at ff_cold, 5.06 at ff_hot | missed at every corner, pending (project's own row) |
 | test-pulse charge sigma/mean, 30 samples (stretch) | 0.02 or less | 0.0117 | tt only | met |
 
-The ENC shares that the enc bench prints at tt are 172.8 e for the leakage and reset, 157.0 e for the input device, 98.2 e for the CSA bias, VINR replica and CR-stage amplifier, 182.5 e for gm_d, 163.6 e for gm_i and gm_f, and 106.2 e for the rest. The trim picks code 15 at tt, 27 at ss_hot, 21 at ss_cold, 5 at ff_cold and 10 at ff_hot. Start-up is the later of the CSA output and the held baseline (SHOUT) settling. The planted faults are caught: a Cz unit's strap drawn to IN and Cz of 60 units in the schematic fail LVS of the drawn CSA, and the hold wired to IPZ fails function at typical. The mismatch samples are other draws than in earlier runs, because identical parallel fingers are now one instance with a multiplier, which takes one draw for the spread of their mean (design notes, Layout). At ff_cold every operating point of the command benches, and the operating points of csa_step and sh_step, came from a 3 ms transient, and so did two of the transfer bench's trim analyses at ss_cold and settle's at ss_cold (signoff notes them); Newton and stepping fail there (design notes, Layout). CI aims at 30 minutes and takes 40: the last two of the ten transfer samples run alone for 5 minutes, and the planted fault's function run alone for 5.5 minutes after the rows. The crossings in doc/crossings.rst are from the schematics with their estimated wire loads (commit 6c9d2b4), before the blocks were drawn.
+The ENC shares that the enc bench prints at tt are 172.8 e for the leakage and reset, 157.1 e for the input device, 98.2 e for the CSA bias, VINR replica and CR-stage amplifier, 182.5 e for gm_d, 163.6 e for gm_i and gm_f, and 106.2 e for the rest. The trim picks code 15 at tt, 27 at ss_hot, 21 at ss_cold, 5 at ff_cold and 10 at ff_hot. Start-up is the later of the CSA output and the held baseline (SHOUT) settling. The planted faults are caught: a Cz unit's strap drawn to IN and Cz of 60 units in the schematic fail LVS of the drawn CSA, and the hold wired to IPZ fails function at typical. The mismatch samples read other values than in the clean-clone run of 355cbc0 (14.31 to 14.89 mV/MIP and 0.17 to 1.54 %), whose layouts had no substrate ties beside the tall and long nmos (design notes, Layout); why the draws moved with the layout was not looked into. In this run signoff notes an operating point from ngspice's transient fallback in csa_step at ff_cold, settle at ss_cold and sh_step at tt, and the command benches' sessions take a 3 ms transient wherever Newton and stepping fail (design notes, Layout). CI aims at 30 minutes; it took 47 minutes in this run and 28 in the clean-clone run of 1d92ad7, whose layouts had no such ties, most of it in the channel's rows both times; why that time varies was not looked into. The crossings in doc/crossings.rst are from the schematics with their estimated wire loads (commit 6c9d2b4), before the blocks were drawn.
 
 ## Blocks
 
