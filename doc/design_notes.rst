@@ -800,9 +800,9 @@ The transient operating point of csa_step at ff_cold
    clean-clone run of commit c26dacc: Newton and stepping failed, and the 3 ms transient that
    stands in for them, in steps of 1 us, stopped on a time step too small. The CSA with ties
    beside the shaper without them converged in the same steps, and so did the reverse (copies
-   of the run's deck). With steps of 10 us the transient converges, and csa_step reads 4.03 % at tt, 1.07 % at ss_hot, 2.87 % at
-   ss_cold, 3.25 % at ff_cold and 3.97 % at ff_hot (clean-clone run of commit eb51f83, reduced
-   extraction).
+   of the run's deck). With steps of 10 us the transient converges, and csa_step reads 4.03 %
+   at tt, 1.07 % at ss_hot, 2.87 % at ss_cold, 3.25 % at ff_cold and 3.97 % at ff_hot
+   (clean-clone run of commit eb51f83, reduced extraction).
 
 Operating points at ss_cold with itl1
    Newton, gmin and source stepping failed at ss_cold on the extracted blocks, and each operating
